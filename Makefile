@@ -1,16 +1,29 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all frame test pytest signoff phases ron clean
+.PHONY: all layout frame test pytest signoff phases ron crossings slots clean
 
-all: build/gotsam_sequencer.vvp
+all: build/gotsam_sequencer.vvp build/layout/gotsam_channel.gds
 
 include rtl/build.mk
 
+# DRAWN CHANNEL
+build/layout/gotsam_channel.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) layout/gotsam_channel.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+layout: build/layout/gotsam_channel.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/channel_layout.png
+
 # GENERATED BENCH PHASES
-PHASES := benches/settling_phases.sp benches/sample_error_phases.sp benches/droop_phases.sp
+PHASES := benches/settling_phases.sp benches/sample_error_phases.sp benches/droop_phases.sp benches/channel_phases.sp
 
 phases: $(PHASES)
 
@@ -27,17 +40,46 @@ ron: all
 	$(SIGNOFF) sim signoff/gotsam.toml switch_ron --corner ss_cold | tee build/switch_ron_ss_cold.log
 	$(SIGNOFF) sim signoff/gotsam.toml switch_ron --corner tt | tee build/switch_ron_tt.log
 
+# FULL SLOTS AT FF_HOT, OUTSIDE CI
+build/slot_%_phases.sp: scripts/phases.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/phases.py slot_$* > $@
+
+slots: all build/slot_4096_phases.sp build/slot_1024_phases.sp
+	$(SIGNOFF) sim signoff/gotsam.toml settling_slot_4096 settling_slot_1024 --corner ff_hot \
+		--out build/slots | tee build/slots.log
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+CROSSING_BENCHES := switch_ron stability sample_error startup
+CROSSING_CORNERS := ss_cold,ss_cold_passives_low,ff_hot_passives_high,sf_cold,sf_hot,fs_cold,fs_hot
+
+crossings: all
+	@mkdir -p build
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j 3 --samples 0 --corner $(CROSSING_CORNERS) \
+		--out build/crossings | tee build/crossings.log
+	$(SIGNOFF) sim signoff/gotsam.toml $(CROSSING_BENCHES) -j 3 --samples 0 --corner ff_hot --at vdd=1.62 \
+		--out build/crossings_ff_hot_low_supply | tee build/crossings_ff_hot_low_supply.log
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the drawn channel's is small.
 signoff: all
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
-		echo "== $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== $$config"; cat build/signoff-$$name.log; \
+		[ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

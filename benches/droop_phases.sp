@@ -37,12 +37,12 @@ vactive0 active0 0 pwl(
 + 1.371616e-05 {vdd}
 + )
 vactive1 active1 0 pwl(
-+ 0 0 1.000300e-06 0 1.000500e-06 {vdd} 4.179214e-06 {vdd} 4.179414e-06 0 7.358129e-06 0
-+ 7.358329e-06 {vdd} 1.053704e-05 {vdd} 1.053724e-05 0 1.371596e-05 0 1.371616e-05 {vdd}
++ 0 0 1.000300e-06 0 1.000500e-06 {vdd} 4.179214e-06 {vdd} 4.179414e-06 0 6.086563e-06 0
++ 6.086763e-06 {vdd} 1.053704e-05 {vdd} 1.053724e-05 0 1.371596e-05 0 1.371616e-05 {vdd}
 + )
 vactive2 active2 0 pwl(
-+ 0 0 1.000300e-06 0 1.000500e-06 {vdd} 4.179214e-06 {vdd} 4.179414e-06 0 1.053704e-05 0
-+ 1.053724e-05 {vdd}
++ 0 0 1.000300e-06 0 1.000500e-06 {vdd} 4.179214e-06 {vdd} 4.179414e-06 0 9.265477e-06 0
++ 9.265677e-06 {vdd}
 + )
 vrefresh refresh 0 pwl(
 + 0 0 1.079773e-06 0 1.079973e-06 {vdd} 1.159246e-06 {vdd} 1.159446e-06 0 1.397664e-06 0

@@ -6,76 +6,11 @@ Gotsam supply rejection at 2.048 kHz in hold
 
 .param rate=0
 
-* SUPPLY WITH THE TEST TONE, REFERENCE AND RATE
+* SUPPLY WITH THE TEST TONE AND RATE
 vvdd vdd 0 dc {vdd} ac 1
-xiref vdd iref gotsam_iref_source
 vhalf half 0 {rate*vdd}
-vcm vcm 0 0.9
 
-* HOLD, CHANNEL 0 ON VM, ALL AT FULL BIAS, CMFB STATIC
-vsample sample 0 0
-vfeedback feedback 0 0
-vhold hold 0 {vdd}
-vrefresh refresh 0 0
-vtransfer transfer 0 {vdd}
-vsel0 sel0 0 {vdd}
-vsel1 sel1 0 0
-vsel2 sel2 0 0
-vactive active 0 {vdd}
-vphi1 phi1 0 {vdd}
-vphi2 phi2 0 0
-
-* INPUTS: +FULL SCALE, ZERO, -FULL SCALE
-vsp0 sp0 0 1.2
-vsn0 sn0 0 0.6
-vsp1 sp1 0 0.9
-vsn1 sn1 0 0.9
-vsp2 sp2 0 0.6
-vsn2 sn2 0 1.2
-rsp0 sp0 inp0 1k
-rsn0 sn0 inn0 1k
-rsp1 sp1 inp1 1k
-rsn1 sn1 inn1 1k
-rsp2 sp2 inp2 1k
-rsn2 sn2 inn2 1k
-
-* CORE AND LOAD
-xdut vdd 0 inp0 inn0 inp1 inn1 inp2 inn2 vmp vmn iref
-+ sample feedback hold sel0 sel1 sel2 active active active refresh transfer half gotsam
-xload vdd 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
-
-* BENCH-ONLY DC PATHS
-* In hold, X and CMC connect only to capacitors and gates. Each output reaches its X through
-* 1 GOhm and its held value, and each CMC is servoed through 1 GOhm to the level that puts the
-* output common mode on the input common mode. The servo senses through a 1 MOhm, 1 F filter,
-* so it acts at DC alone. At 2.048 kHz, 10 pF is 7.8 MOhm, so the paths move the figure by under 1%.
-vheldp0 heldp0 xdut.outp0 -0.3
-vheldn0 heldn0 xdut.outn0 0.3
-vheldp1 heldp1 xdut.outp1 0
-vheldn1 heldn1 xdut.outn1 0
-vheldp2 heldp2 xdut.outp2 0.3
-vheldn2 heldn2 xdut.outn2 -0.3
-rdcp0 heldp0 xdut.xchannel0.xp 1G
-rdcn0 heldn0 xdut.xchannel0.xn 1G
-rdcp1 heldp1 xdut.xchannel1.xp 1G
-rdcn1 heldn1 xdut.xchannel1.xn 1G
-rdcp2 heldp2 xdut.xchannel2.xp 1G
-rdcn2 heldn2 xdut.xchannel2.xn 1G
-bsense0 ocm0 0 v = 0.5*(v(xdut.outp0) + v(xdut.outn0)) - 0.5*(v(inp0) + v(inn0))
-bsense1 ocm1 0 v = 0.5*(v(xdut.outp1) + v(xdut.outn1)) - 0.5*(v(inp1) + v(inn1))
-bsense2 ocm2 0 v = 0.5*(v(xdut.outp2) + v(xdut.outn2)) - 0.5*(v(inp2) + v(inn2))
-rsense0 ocm0 ocmf0 1meg
-rsense1 ocm1 ocmf1 1meg
-rsense2 ocm2 ocmf2 1meg
-csense0 ocmf0 0 1
-csense1 ocmf1 0 1
-csense2 ocmf2 0 1
-bservo0 servo0 0 v = v(xdut.xchannel0.vbn) + 30*v(ocmf0)
-bservo1 servo1 0 v = v(xdut.xchannel1.vbn) + 30*v(ocmf1)
-bservo2 servo2 0 v = v(xdut.xchannel2.vbn) + 30*v(ocmf2)
-rservo0 servo0 xdut.xchannel0.cmc 1G
-rservo1 servo1 xdut.xchannel1.cmc 1G
-rservo2 servo2 xdut.xchannel2.cmc 1G
+.include psrr_core.sp
 
 .control
 op

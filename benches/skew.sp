@@ -1,9 +1,19 @@
-Gotsam sampling skew between channels
+Gotsam sampling skew between channels, from the effective sample instant of each
 
 .include ../circuit/gotsam.sp
 .include modulator_load.sp
 .include sources.sp
 .include sample_error_phases.sp
+
+* Each channel's input ramps through its level at the sample instant, rising in the first
+* frame and falling in the second. The held values then differ by twice the slope times the
+* offset of the effective instant from the nominal one, while static errors cancel. The
+* nominal instant is the feedback phase edge that the sequencer drives. At 0.05 V/us the
+* bottom plates move 4 mV in the clock between the feedback and sample edges, and 0.01 ns
+* of skew still reads as 1 uV.
+.param slope=0.05e6
+.param lead=200n trail=100n
+.param level0=0.6 level1=0 level2=-0.6
 
 * SUPPLY AND REFERENCE
 vvdd vdd 0 {vdd}
@@ -11,13 +21,22 @@ xiref vdd iref gotsam_iref_source
 vhalf half 0 0
 vcm vcm 0 0.9
 
-* INPUTS: +FULL SCALE, ZERO, -FULL SCALE
-vsp0 sp0 0 1.2
-vsn0 sn0 0 0.6
-vsp1 sp1 0 0.9
-vsn1 sn1 0 0.9
-vsp2 sp2 0 0.6
-vsn2 sn2 0 1.2
+* RAMPS: +FULL SCALE, ZERO, -FULL SCALE, EACH SIDE THROUGH 1 KOHM
+.param step={hold_start_0 + 0.5u}
+.param t0a={sample_instant_0 - lead} t0b={sample_instant_0 + trail}
+.param t1a={sample_instant_1 - lead} t1b={sample_instant_1 + trail}
+vd0 d0 0 pwl(0 {level0-slope*lead} {t0a} {level0-slope*lead} {t0b} {level0+slope*trail}
++ {step} {level0+slope*trail} {step+100n} {level0+slope*lead} {t1a} {level0+slope*lead} {t1b} {level0-slope*trail})
+vd1 d1 0 pwl(0 {level1-slope*lead} {t0a} {level1-slope*lead} {t0b} {level1+slope*trail}
++ {step} {level1+slope*trail} {step+100n} {level1+slope*lead} {t1a} {level1+slope*lead} {t1b} {level1-slope*trail})
+vd2 d2 0 pwl(0 {level2-slope*lead} {t0a} {level2-slope*lead} {t0b} {level2+slope*trail}
++ {step} {level2+slope*trail} {step+100n} {level2+slope*lead} {t1a} {level2+slope*lead} {t1b} {level2-slope*trail})
+bsp0 sp0 0 v = 0.9 + v(d0)/2
+bsn0 sn0 0 v = 0.9 - v(d0)/2
+bsp1 sp1 0 v = 0.9 + v(d1)/2
+bsn1 sn1 0 v = 0.9 - v(d1)/2
+bsp2 sp2 0 v = 0.9 + v(d2)/2
+bsn2 sn2 0 v = 0.9 - v(d2)/2
 rsp0 sp0 inp0 1k
 rsn0 sn0 inn0 1k
 rsp1 sp1 inp1 1k
@@ -34,17 +53,37 @@ xload vdd 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
 
 * KLU is about a quarter faster here; it is left out of the .ac benches, where it loses the operating point.
 .options klu
-.tran 0.2n {hold_start_0} 0 1n
+.tran 0.5n {phases_end} 0 2n
 
-* The sample instant of a channel is its feedback NMOS gate falling through half the supply.
-.meas tran instant0 when v(xdut.xchannel0.xswitches.feedback_n)='vdd/2' fall=1 td={sample_instant_0 - 20n}
-.meas tran instant1 when v(xdut.xchannel1.xswitches.feedback_n)='vdd/2' fall=1 td={sample_instant_0 - 20n}
-.meas tran instant2 when v(xdut.xchannel2.xswitches.feedback_n)='vdd/2' fall=1 td={sample_instant_0 - 20n}
-.meas tran skew_ns param='(max(max(instant0, instant1), instant2) - min(min(instant0, instant1), instant2))*1e9'
+* window ends, read back in .control
+vend00 end00 0 {slot_end_0_0}
+vend01 end01 0 {slot_end_0_1}
+vend02 end02 0 {slot_end_0_2}
+vend10 end10 0 {slot_end_1_0}
+vend11 end11 0 {slot_end_1_1}
+vend12 end12 0 {slot_end_1_2}
+vslope slopev 0 {slope}
 
 .control
-save xdut.xchannel0.xswitches.feedback_n xdut.xchannel1.xswitches.feedback_n xdut.xchannel2.xswitches.feedback_n
+save xdut.outp0 xdut.outn0 xdut.outp1 xdut.outn1 xdut.outp2 xdut.outn2 end00 end01 end02 end10 end11 end12 slopev
 run
+
+* held output over the last 200 ns of each channel's slot, on the rise and on the fall
+let instants = vector(3)
+foreach channel 0 1 2
+  let output = v(xdut.outp$channel) - v(xdut.outn$channel)
+  let stop = v(end0$channel)[0]
+  let start = stop - 200e-9
+  meas tran rise avg output from=$&start to=$&stop
+  let stop = v(end1$channel)[0]
+  let start = stop - 200e-9
+  meas tran fall avg output from=$&start to=$&stop
+  let instants[$channel] = (rise - fall) / (2 * v(slopev)[0]) * 1e9
+  let shown = instants[$channel]
+  echo "channel $channel effective sample instant $&shown ns from the feedback phase edge"
+end
+let skew = vecmax(instants) - vecmin(instants)
+echo "skew_ns = $&skew"
 * In batch mode ngspice runs the analysis again after .control, so stop here.
 quit
 .endc

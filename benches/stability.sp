@@ -49,7 +49,7 @@ xbias vdd 0 iref half hi hi hi ib ib1 ib2 vmid gotsam_bias
 vactive hi 0 {vdd}
 rib1 ib1 vdd 100k
 rib2 ib2 vdd 100k
-xmux vdd 0 outp outn vcm vcm vcm vcm vmp vmn hi 0 0 gotsam_mux
+xmux vdd 0 outp outn vcm vcm vcm vcm vmp vmn vmid hi 0 0 gotsam_mux
 xload vdd 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
 
 * PROBES

@@ -24,13 +24,13 @@ ifeedback_p feedback_xp 0 10u
 ifeedback_n feedback_xn 0 10u
 
 * MUX, EACH CHANNEL IN TURN
-xselect0 vdd 0 level level level level level level select0_vmp select0_vmn vdd 0 0 gotsam_mux
+xselect0 vdd 0 level level level level level level select0_vmp select0_vmn level vdd 0 0 gotsam_mux
 iselect0_p select0_vmp 0 10u
 iselect0_n select0_vmn 0 10u
-xselect1 vdd 0 level level level level level level select1_vmp select1_vmn 0 vdd 0 gotsam_mux
+xselect1 vdd 0 level level level level level level select1_vmp select1_vmn level 0 vdd 0 gotsam_mux
 iselect1_p select1_vmp 0 10u
 iselect1_n select1_vmn 0 10u
-xselect2 vdd 0 level level level level level level select2_vmp select2_vmn 0 0 vdd gotsam_mux
+xselect2 vdd 0 level level level level level level select2_vmp select2_vmn level 0 0 vdd gotsam_mux
 iselect2_p select2_vmp 0 10u
 iselect2_n select2_vmn 0 10u
 

@@ -8,26 +8,31 @@
 + SAMPLE FEEDBACK HOLD SEL0 SEL1 SEL2 ACTIVE0 ACTIVE1 ACTIVE2 REFRESH TRANSFER HALF
 
 * channels
-xchannel0 VDD VSS INP0 INN0 OUTP0 OUTN0 IB0 VMID SAMPLE FEEDBACK HOLD REFRESH TRANSFER gotsam_channel
-xchannel1 VDD VSS INP1 INN1 OUTP1 OUTN1 IB1 VMID SAMPLE FEEDBACK HOLD REFRESH TRANSFER gotsam_channel
-xchannel2 VDD VSS INP2 INN2 OUTP2 OUTN2 IB2 VMID SAMPLE FEEDBACK HOLD REFRESH TRANSFER gotsam_channel
+xchannel0 VDD VSS INP0 INN0 OUTP0 OUTN0 IB0 VMID sample0 feedback0 hold0 refresh0 transfer0 gotsam_channel
+xchannel1 VDD VSS INP1 INN1 OUTP1 OUTN1 IB1 VMID sample1 feedback1 hold1 refresh1 transfer1 gotsam_channel
+xchannel2 VDD VSS INP2 INN2 OUTP2 OUTN2 IB2 VMID sample2 feedback2 hold2 refresh2 transfer2 gotsam_channel
 
 * shared blocks
 xbias VDD VSS IREF HALF ACTIVE0 ACTIVE1 ACTIVE2 IB0 IB1 IB2 VMID gotsam_bias
-xmux VDD VSS OUTP0 OUTN0 OUTP1 OUTN1 OUTP2 OUTN2 VMP VMN SEL0 SEL1 SEL2 gotsam_mux
+xmux VDD VSS OUTP0 OUTN0 OUTP1 OUTN1 OUTP2 OUTN2 VMP VMN VMID SEL0 SEL1 SEL2 gotsam_mux
 
 xwires VSS OUTP0 OUTN0 OUTP1 OUTN1 OUTP2 OUTN2 VMP VMN IB0 IB1 IB2 VMID
-+ SAMPLE FEEDBACK HOLD REFRESH TRANSFER gotsam_wires
++ SAMPLE FEEDBACK HOLD REFRESH TRANSFER
++ sample0 feedback0 hold0 refresh0 transfer0 sample1 feedback1 hold1 refresh1 transfer1
++ sample2 feedback2 hold2 refresh2 transfer2 gotsam_wires
 
 .ends gotsam
 
 * ESTIMATED WIRE LOADS
 
-* Capacitance to substrate of the routes between blocks, from a floorplan with the three
-* channels in a row (about 150 um pitch), the mux beside channel 1 and the bias block at one end.
-* They are estimates of metal parasitics, not circuit elements, and leave with extraction.
+* Parasitics of the routes between blocks, from a floorplan with the three channels in a row
+* (about 150 um pitch), the mux beside channel 1, and the bias block and the sequencer at the
+* channel 0 end. They are estimates of metal, not circuit elements, and leave when the top
+* level is drawn.
 .subckt gotsam_wires VSS OUTP0 OUTN0 OUTP1 OUTN1 OUTP2 OUTN2 VMP VMN IB0 IB1 IB2 VMID
 + SAMPLE FEEDBACK HOLD REFRESH TRANSFER
++ SAMPLE0 FEEDBACK0 HOLD0 REFRESH0 TRANSFER0 SAMPLE1 FEEDBACK1 HOLD1 REFRESH1 TRANSFER1
++ SAMPLE2 FEEDBACK2 HOLD2 REFRESH2 TRANSFER2
 
 * channel outputs to the mux, 50 to 200 um of metal 2
 cwop0 OUTP0 VSS 30f
@@ -47,10 +52,21 @@ cwib1 IB1 VSS 40f
 cwib2 IB2 VSS 60f
 cwvmid VMID VSS 60f
 
-* phase lines along all three channels, about 500 um each
-cwsample SAMPLE VSS 60f
-cwfeedback FEEDBACK VSS 60f
-cwhold HOLD VSS 60f
-cwrefresh REFRESH VSS 60f
-cwtransfer TRANSFER VSS 60f
+* phase lines along the channels
+xsampleline SAMPLE SAMPLE0 SAMPLE1 SAMPLE2 VSS gotsam_phase_line
+xfeedbackline FEEDBACK FEEDBACK0 FEEDBACK1 FEEDBACK2 VSS gotsam_phase_line
+xholdline HOLD HOLD0 HOLD1 HOLD2 VSS gotsam_phase_line
+xrefreshline REFRESH REFRESH0 REFRESH1 REFRESH2 VSS gotsam_phase_line
+xtransferline TRANSFER TRANSFER0 TRANSFER1 TRANSFER2 VSS gotsam_phase_line
 .ends gotsam_wires
+
+* One phase line of 0.5 um metal 2 from the sequencer past the three channels: 50 um to the
+* channel 0 tap, then 150 um to each next tap, 0.12 fF/um lumped at the taps
+.subckt gotsam_phase_line START TAP0 TAP1 TAP2 VSS
+rlead START TAP0 sky130_fd_pr__res_generic_m2 w=0.5 l=50
+rspan1 TAP0 TAP1 sky130_fd_pr__res_generic_m2 w=0.5 l=150
+rspan2 TAP1 TAP2 sky130_fd_pr__res_generic_m2 w=0.5 l=150
+ctap0 TAP0 VSS 15f
+ctap1 TAP1 VSS 18f
+ctap2 TAP2 VSS 9f
+.ends gotsam_phase_line

@@ -68,9 +68,11 @@ xactive2_steer IB2 active2_on active2_cascode VSS sky130_fd_pr__nfet_01v8 w=4 l=
 xactive2_dump VDD active2_bar active2_cascode VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VMID DIVIDER
-* res_high_po at 0.5 MOhm a side, 1.8 uA at tt; 3.6 pF gives a 0.9 us time constant
-xvmid_upper VDD VMID VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xvmid_lower VMID VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
+* The six S3 clamps and the six mux clamps of idle channels return their open halves' leakage
+* here, up to about 0.3 uA each at ff_hot, so the divider is kept low: res_high_po at 46 kOhm
+* a side, 20 uA at tt, which holds VMID within about 10 mV. 3.6 pF gives an 80 ns time constant.
+xvmid_upper VDD VMID VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xvmid_lower VMID VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xvmid_cap0 VMID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvmid_cap1 VMID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

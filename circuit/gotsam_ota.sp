@@ -29,8 +29,9 @@ xsink_n sink_n CMC VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=20.3 as=20.
 
 * OUTPUT COMPENSATION
 * Each output sees 1.5 pF through 1 kOhm to VSS. The zero keeps 60 degrees in hold while the mux leaves the output unloaded.
-xzero_p OUTP comp_p VSS sky130_fd_pr__res_high_po w=1 l=2
-xzero_n OUTN comp_n VSS sky130_fd_pr__res_high_po w=1 l=2
+* 1.41 um is a width that the layout generator draws; 3.26 um long keeps the 1.03 kOhm of the first cut
+xzero_p OUTP comp_p VSS sky130_fd_pr__res_high_po_1p41 l=3.26
+xzero_n OUTN comp_n VSS sky130_fd_pr__res_high_po_1p41 l=3.26
 xcomp_p comp_p VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcomp_n comp_n VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 

@@ -65,8 +65,8 @@ xs3bn_n midn feedback_n XN VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=
 xs3bn_p midn feedback_p XN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MIDDLE NODE CLAMPS
-* Holding each middle node at VMID leaves only millivolts across the x half in hold, so
-* its leakage stays small and does not follow the held signal
+* Holding each middle node at VMID leaves only VMID against the input common mode, under
+* 0.1 V, across the x half in hold, so its leakage stays small and does not follow the held signal
 * 1 um: only leakage and the middle node's charge pass here
 xclampp_n midp hold_n VMID VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampp_p midp hold_p VMID VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design by reading it against the requirements and the kit's model
 files, with concrete cases worked by hand. A second reading of the plan and the specification
-added two cases (D7 and D8). Each case below failed on the plan as first written. The table gives
+added two cases (D7 and D8). The first whole circuit added D9 and D10, and a review of the plan's
+revision after that circuit added D11 to D15. D16 came from the settling runs of that revision,
+and a fresh review of the changes that followed it (the mux T-switches, the wake-up and the new
+benches) added D17 to D21. Each case below failed on the plan as first written. The table gives
 the fix that the design carries and the bench or run that shows it closed. Where that run has not
 been made yet, the table says so and the item stands in ``signoff/pending``.
 
@@ -46,8 +49,8 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
        servo each control node through 1 GOhm, filtered to act at DC only. Each bench prints its
        operating point and voids the run unless the output common mode is within 10 mV of the
        input common mode.
-     - Benches ``psrr`` and ``stability``. The check of ``psrr`` against a transient run with a
-       supply tone has not been made yet.
+     - Benches ``psrr`` and ``stability``. Bench ``psrr_transient`` checked the .ac figure once
+       against a transient run with a 10 mV supply tone (the note *Sign-off runs*).
    * - D4
      - With the mode pins registered only at frame boundaries and reset to 0, a power-up with
        TEST_LENGTH set starts with a full 3072-clock frame, and a 40 us frame bench sees no
@@ -72,8 +75,8 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
      - medium
      - ``function_tt`` shares its runs with ``function``, transient rows at rate 1 use the test
        length, runs use reltol of 1e-4, and each bench's CPU time is recorded.
-     - The note *Sign-off runs*, with each bench's run time; CI in a fresh clone took 30.5
-       minutes on 8 cores. The one check against reltol of 1e-5 has not been made yet.
+     - The note *Sign-off runs*, with each bench's run time and the one check of ``settling`` and
+       ``sample_error`` at reltol of 1e-5 against 1e-4.
    * - D7
      - A held value gives the same modulator kick and residue in every sampling phase, so a
        reference read from VM at the end of the last phases carries the same error as every
@@ -92,3 +95,117 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
        when CHANNEL changes.
      - The frame bench's post script finds each conversion window from CHANNEL and MOD_RESET.
        The logic bench check is not built yet.
+   * - D9
+     - At ff_hot and rate 1 the first judged phase of channels 1 and 2 missed settling (0.242 mV
+       against 0.2 mV): the slot's bias step from hold to full bias needs about 1 us at half
+       bias, and only 8 clocks (0.64 us) of modulator reset came before that phase.
+     - high
+     - active[1] and active[2] rise 16 clocks before their slots, while the previous channel
+       converts. The wake-up costs about 4 uW.
+     - Bench ``settling`` at every corner and both rates; the test
+       ``test_first_judged_phase_comes_after_the_wake_up``; row ``power``. The note *Hold
+       settling at half bias*.
+   * - D10
+     - The skew bench timed three feedback gate edges driven from one ideal line through lumped
+       loads and printed 3e-5 ns, which leaves out the input time constant, its level dependence,
+       the drivers and the resistance of the phase lines.
+     - medium
+     - The bench takes each channel's effective sample instant from a rising and a falling ramp
+       through its level (plus full scale, zero, minus full scale), and the phase lines carry
+       estimated metal-2 resistance along the channels.
+     - Bench ``skew`` (stretch row ``skew``).
+   * - D11
+     - The settling bench read its references with the clock stopped at each slot's last clock of
+       the judged frame. With the wake-up, that stop came after the next channel's wake edge and
+       gave it 2 us more to recover, so the bench passed for any wake-up and could not fail on D9.
+     - high
+     - The references come from a third frame that is not judged, and the judged frame runs its
+       clock throughout. The inputs are DC, so every frame holds the same values.
+     - Bench ``settling``; the tests ``test_settling_stops_the_clock_in_the_third_frame_only`` and
+       ``test_reference_frame_phases_are_not_judged``.
+   * - D12
+     - The error drifted by about 3 uV a clock and was still rising at the end of a 32-clock test
+       conversion. At that rate it would pass 0.2 mV within the 768-clock and 3072-clock
+       conversions that the row covers.
+     - medium
+     - One full slot of each full frame is run at ff_hot outside CI against its stopped-clock
+       reference. Most of the drift was the mux leakage of D16.
+     - ``make slots`` (benches ``settling_slot_4096`` and ``settling_slot_1024``), recorded in the
+       note *Sign-off runs*.
+   * - D13
+     - An extracted channel holds about 2.3 times the schematic's devices, so the frame runs alone
+       would take about 50 minutes on 8 cores, and the planned fallback of a shorter frame bench
+       broke the frame script, which needed three frames.
+     - medium
+     - The slowdown is measured on the extracted channel and every bench's CPU time is recorded.
+     - The note *Sign-off runs*.
+   * - D14
+     - A crossing kept as ff_hot with the supply set to 1.62 V simulates passives low, and the
+       other crossings have no locked corner at all, while a new corner in the sign-off
+       configuration would run every row again.
+     - medium
+     - ``make crossings`` runs the crossings from ``benches/crossings.toml``, which adds corners
+       for that run only. A miss there is mended or listed with its figure.
+     - The note *Crossings of the ranges*; the start-up miss at fs and -40 C is listed in
+       ``signoff/pending``.
+   * - D15
+     - The hold phase margin of the schematic was thin, and the stability bench, which breaks the
+       loop inside the channel, cannot run on the extracted channel, where the fold nodes carry
+       more capacitance.
+     - medium
+     - The extracted channel also gets the overshoot of a small step in hold, read as a phase
+       margin, beside the schematic's figure from the same bench.
+     - Bench ``channel_step``, recorded in the note *Sign-off runs*.
+   * - D16
+     - An idle channel at hold bias loses about 0.1 V of output common mode, and the open native
+       NMOS of its mux gate then leaked tens of nanoamps between VM and the channel. The current
+       changed whenever a channel woke, and the converting channel's VM stepped by 0.3 mV (0.440
+       mV settling error at ff_hot and rate 1).
+     - high
+     - Each mux input is a T-switch with its middle node clamped to VMID while open.
+     - Bench ``settling``; the note *Mux off-state leakage*.
+   * - D17
+     - The mux clamps return the outer halves' leakage (about 0.2 to 0.3 uA each from an idle
+       output near 0.48 V) to VMID, a 0.5 MOhm divider, which fell from 0.985 V to 0.905 V at
+       ff_hot. At ff, 105 C and 1.62 V the x half of S3 then had 0.14 V across it, and with the
+       kit's mismatch channel 0 drooped 0.07 to 0.13 mV over 185 us and 0.37 mV over 740 us,
+       while the droop rows, which run without mismatch, could not see it.
+     - high
+     - The VMID divider is 46 kOhm a side (20 uA at tt). Project rows judge droop over eight
+       mismatch samples at every corner and at ff_hot with a 1.62 V supply.
+     - Rows ``droop_4096_mismatch``, ``droop_1024_mismatch``, ``droop_4096_low_supply`` and
+       ``droop_1024_low_supply``.
+   * - D18
+     - A version of the droop bench that stopped the clock as in slot 0 read channels 1 and 2 at
+       hold bias from 1 us into the hold, inside the hold-bias transient, which moved channel 2 by
+       0.39 mV between 1 us and 3 us at rate 1. At hold bias the output also moves with the bias
+       state, and that part returns when the channel wakes.
+     - medium
+     - The droop bench holds every channel at full bias, so a change of its output is a loss of
+       held charge. The leakage that idle channels return to VMID is then not in the bench. At
+       the lowered divider it moves VMID by about 7 mV (0.32 uA into 23 kOhm, from the review's
+       80 mV at 0.25 MOhm), which is an estimate and was not simulated.
+     - Bench ``droop``.
+   * - D19
+     - Over a full slot the value with the clock running drifted by 0.11 mV (rate 1) with a sign
+       opposite to the residue, so the worst phase alone passes a drift of up to about 0.33 mV.
+     - medium
+     - The one-slot runs print the drift from the first to the last judged phase as a figure of
+       its own. Its leakage path is not isolated, and slots 1 and 2 were not run at full length.
+     - ``make slots``; the test ``test_in_place_prints_the_drift_from_first_to_last_phase``;
+       the note *Sign-off runs*.
+   * - D20
+     - The drawn-channel bench switched the modulator capacitor off VM, so the channel was not
+       loaded as described, and it never takes the channel through hold bias and the wake-up.
+     - medium
+     - The capacitor is held on VM. Hold bias and the wake-up are judged on the three extracted
+       channels of the core by ``sample_error`` and ``settling``, not by the channel bench.
+     - Bench ``channel_sample_error``.
+   * - D21
+     - The skew ramp of 0.5 V/us moved the bottom plates by 40 mV in the clock between the feedback
+       and sample edges, far beyond any signal, and the row runs without mismatch, so the drivers'
+       mismatch never enters it.
+     - low
+     - The ramp is 0.05 V/us, which still resolves 0.01 ns. The stretch row stays without
+       mismatch samples, which is written down in the README.
+     - Bench ``skew``.

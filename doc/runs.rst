@@ -102,3 +102,91 @@ In channels 1 and 2 the error falls from the first phase to about 0.03 mV within
 clocks and then drifts to about 0.09 mV by the end of the window. Channel 0 has been at full
 bias since the hold began and shows only the drift. The other corners and rates were within
 0.193 mV.
+
+Checks of the method
+--------------------
+
+These runs were made once with ``signoff sim`` on 2026-12-24, on the schematic, after the
+wake-up and the mux T-switches were in.
+
+PSRR against a transient run
+    Bench ``psrr_transient`` runs the .ac of the psrr bench and then, in the same run, a
+    transient with a 10 mV tone at 2.048 kHz on the supply, whose last period gives the
+    amplitude of the differential output. Without mismatch the channel at zero input has no
+    differential output, so the full-scale channels are compared.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - .ac, channels 0 and 2
+         - transient, channels 0 and 2
+       * - tt
+         - 78.15 and 78.15 dB
+         - 78.04 and 78.03 dB
+       * - ss_cold
+         - 72.14 and 72.14 dB
+         - 72.11 and 72.11 dB
+       * - ff_hot
+         - 83.44 and 82.06 dB
+         - 83.09 and 81.80 dB
+
+    The two agree within 0.4 dB.
+
+Tolerance
+    Bench ``settling`` and bench ``sample_error`` at ff_hot and rate 1, with reltol of 1e-4
+    (signoff/gotsam.toml) and once with 1e-5 (a copy of that configuration in build/):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Bench
+         - reltol 1e-4, channels 0, 1, 2
+         - reltol 1e-5, channels 0, 1, 2
+       * - settling
+         - 0.1382, 0.1278, 0.1410 mV
+         - 0.1380, 0.1288, 0.1428 mV
+       * - sample_error
+         - 0.2498, 0.0000, 0.2505 mV
+         - 0.2467, 0.0000, 0.2474 mV
+
+    The figures move by at most 3.1 uV, against limits of 0.2 and 1.0 mV. The 1e-5 settling run
+    took 8.5 minutes against 4.8 minutes, on a loaded machine.
+
+Full slots at ff_hot
+    ``make slots`` runs channel 0 through one full slot of each frame (the whole sample window,
+    8 reset clocks and the conversion) against the clock stopped high at the slot's last clock.
+    ``settling_error.py --in-place`` prints the worst phase and, apart from it, the drift from the
+    first judged phase to the last, because the drift and the residue can have opposite signs.
+    The drift figures below were read from the same logs.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Frame
+         - Judged phases
+         - Worst phase
+         - Drift, first to last
+         - Run time
+       * - 4096 Hz, rate 0, 776-clock slot
+         - 762
+         - 0.041 mV
+         - 0.032 mV
+         - 15 min
+       * - 1024 Hz, rate 1, 3080-clock slot
+         - 3066
+         - 0.132 mV
+         - 0.109 mV
+         - 61 min
+
+    At rate 1 the error moves steadily from -0.02 mV at the start of the conversion to -0.13 mV
+    at its end, so the value with the clock running drifts by 0.11 mV over 244 us, far more than
+    the droop with the clock stopped. Over the same time the common mode of VM rises by about
+    4 mV while the modulator switches, because the CMFB is static in hold. The drift stays
+    under 0.2 mV in both frames, but its leakage path has not been isolated. Only slot 0 was
+    run; a channel that has been at hold bias and woke (slots 1 and 2) was not run through a
+    full-length slot.
+
+Power with the wake-up
+    Bench ``power`` at tt gave 1.2228 mW, against 1.2192 mW before the wake-up, an increase of
+    3.6 uW.

@@ -7,7 +7,9 @@ range and at ss_cold, so no gate needs boosting.
 
 The figures below are the largest on-resistance of each switch over a .dc sweep of its node from
 0.5 V to 1.3 V with 10 uA through it, the worse of the P and N sides. They come from the schematic,
-from ``make ron`` (bench ``switch_ron`` through ``signoff sim``), run on 2026-12-24.
+from bench ``switch_ron`` through ``signoff sim`` on 2026-12-24: ``make ron`` runs it at ss_cold
+and tt, and the ff_hot column was run the same way with ``--corner ff_hot``. The mux row was run
+again after the mux became a T-switch (the note *Mux off-state leakage*).
 
 .. list-table::
    :header-rows: 1
@@ -32,10 +34,10 @@ from ``make ron`` (bench ``switch_ron`` through ``signoff sim``), run on 2026-12
      - 2169 Ohm
      - 1749 Ohm
      - 1702 Ohm
-   * - Mux (W 6 um)
+   * - Mux, both halves of the T-switch in series (W 10 um each)
      - 1 kOhm
-     - 457 Ohm
-     - 366 Ohm
-     - 358 Ohm
+     - 541 Ohm
+     - 428 Ohm
+     - 419 Ohm
 
 The ss_cold corner has the passives high, which does not touch these figures.

@@ -28,6 +28,7 @@ module gotsam_sequencer (
   localparam int SLOT_FAST = RESET_CLOCKS + 768;
   localparam int SLOT_SLOW = RESET_CLOCKS + 3072;
   localparam int SLOT_TEST = RESET_CLOCKS + 32;
+  localparam int WAKE_CLOCKS = 16;  // full bias ahead of slots 1 and 2
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -120,7 +121,12 @@ module gotsam_sequencer (
       select[0] <= in_slot0 && next_count != window;
       select[1] <= in_slot1 && next_count != slot1;
       select[2] <= in_slot2 && next_count != slot2;
-      active    <= in_window ? 3'b111 : {in_slot2, in_slot1, in_slot0};
+      // Channels 1 and 2 go to full bias WAKE_CLOCKS before their slot, while the
+      // previous channel still converts, because the OTA's local bias needs about
+      // 1 us at half bias to follow the step and the modulator reset lasts 0.64 us.
+      active[0] <= in_window || in_slot0;
+      active[1] <= in_window || in_slot1 || (next_count >= slot1 - WIDTH'(WAKE_CLOCKS) && next_count < slot1);
+      active[2] <= in_window || in_slot2 || (next_count >= slot2 - WIDTH'(WAKE_CLOCKS) && next_count < slot2);
 
       // Every window is a multiple of 4 clocks, so the refresh at window - 7 is the last
       // CMFB phase and its falling edge comes 4 clocks ahead of the feedback edge.

@@ -19,12 +19,12 @@ def conversion_windows(data, level):
             for channel in range(CHANNELS)}
 
 
-def errors(data):
-    """{channel: [(time, error in V)]} over every frame but the first."""
+def errors(data, frames):
+    """{channel: [(time, error in V)]} over every frame but the first, of a run of the given number of frames."""
     time, level = data["time"], waves.logic_level(data["feedback"])
     instants = waves.crossings(time, data["feedback"], level, False)
-    if len(instants) < 3:
-        raise waves.WaveError(f"{len(instants)} sample instants (feedback falling) where three frames need three")
+    if len(instants) != frames:
+        raise waves.WaveError(f"{len(instants)} sample instants (feedback falling) where {frames} frames need {frames}")
     phase_ends = waves.phase_ends(time, data["phi1"], level)
     windows = conversion_windows(data, level)
     vm = data["vmp"] - data["vmn"]
@@ -42,9 +42,20 @@ def errors(data):
 
 
 def main(argv):
+    if len(argv) < 3 or argv[1] != "--frames":
+        print("frame_error: usage: frame_error.py --frames N [frame.dat]", file=sys.stderr)
+        return 1
+    frames, argv = argv[2], argv[:1] + argv[3:]
+    try:
+        frames = int(frames)
+        if frames < 2:
+            raise ValueError
+    except ValueError:
+        print(f"frame_error: --frames needs a whole number of at least 2, not {frames!r}", file=sys.stderr)
+        return 1
     try:
         data = waves.read(waves.run_file("frame.dat", argv), SIGNALS)
-        found = errors(data)
+        found = errors(data, frames)
     except waves.WaveError as error:
         print(f"frame_error: {error}", file=sys.stderr)
         return 1

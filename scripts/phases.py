@@ -12,6 +12,7 @@ START = 1e-6
 
 MODES = {"4096": (744, 768), "1024": (3048, 3072), "test": (40, 32)}
 RESET_CLOCKS = 8
+WAKE_CLOCKS = 16  # channels 1 and 2 reach full bias this long before their slot
 CMFB_GUARD = 4
 CONTROLS = ["sample", "feedback", "hold", "sel0", "sel1", "sel2", "active0", "active1", "active2",
             "refresh", "transfer", "mod_reset"]
@@ -59,8 +60,9 @@ class Frame:
             start = self.slot_start(int(name[-1]))
             return not self.hold_only and start + 1 <= clock < start + self.slot_clocks
         if name.startswith("active"):
-            start = self.slot_start(int(name[-1]))
-            return clock < ns or self.hold_only or start <= clock < start + self.slot_clocks
+            channel = int(name[-1])
+            start = self.slot_start(channel) - (WAKE_CLOCKS if channel else 0)
+            return clock < ns or self.hold_only or start <= clock < self.slot_start(channel) + self.slot_clocks
         raise KeyError(name)
 
 
@@ -146,10 +148,19 @@ def write(timeline, title, modulator=True):
 
 
 def settling():
-    """Two frames; in the second the clock stops high for 2 us at the last conversion clock of each slot."""
+    """Three frames: the second is judged with its clock running, and the third gives the references.
+
+    The inputs are DC, so every frame holds the same values. In the third frame the clock stops
+    high for 2 us at the last conversion clock of each slot. A stop in the judged frame would give
+    the next channel 2 us more to recover from its wake-up, so none is made there."""
+    return write(settling_timeline(),
+                 "Settling phases: three test-length frames, the second judged, the clock stopped high at each slot end of the third")
+
+
+def settling_timeline():
     frame = Frame(*MODES["test"])
-    stops = {(1, frame.slot_start(channel) + frame.slot_clocks - 1): 2e-6 for channel in range(3)}
-    return write(Timeline([frame, frame], stops), "Settling phases: two test-length frames, the clock stopped high at each slot end of the second")
+    stops = {(2, frame.slot_start(channel) + frame.slot_clocks - 1): 2e-6 for channel in range(3)}
+    return Timeline([frame, frame, frame], stops)
 
 
 def sample_error():
@@ -159,14 +170,33 @@ def sample_error():
 
 
 def droop():
-    """A frame, then a sample window and a hold that the deck runs on with the clock stopped."""
+    """A frame, then a sample window and a hold that the deck runs on with the clock stopped.
+
+    Every channel stays at full bias, so a change of its output is a loss of held charge. At hold
+    bias the output also moves with the bias state, and that returns when the channel wakes."""
     frame = Frame(*MODES["test"])
     held = dataclasses.replace(frame, hold_only=True, clocks=frame.sample_clocks + 3)
     return write(Timeline([frame, held]), "Droop phases: a test-length frame, then a sample window and an endless hold at full bias",
                  modulator=False)
 
 
-SCENARIOS = {"settling": settling, "sample_error": sample_error, "droop": droop}
+def channel():
+    """Four test-length frames cut after slot 0, for channel 0 alone, modulator not clocked; the first warms the channel up."""
+    frame = Frame(*MODES["test"])
+    cut = dataclasses.replace(frame, clocks=frame.slot_start(1))
+    return write(Timeline([cut] * 4), "Channel phases: four test-length frames cut after slot 0, modulator not clocked", modulator=False)
+
+
+def slot(mode):
+    """One frame of a full mode, cut after slot 0, with the clock stopped high for 2 us at its last clock."""
+    frame = Frame(*MODES[mode])
+    cut = dataclasses.replace(frame, clocks=frame.slot_start(1))
+    return write(Timeline([cut], {(0, cut.length - 1): 2e-6}),
+                 f"Slot phases: sample window and slot 0 of a {mode} frame, the clock stopped high at the slot's last clock")
+
+
+SCENARIOS = {"settling": settling, "sample_error": sample_error, "droop": droop, "channel": channel,
+             "slot_4096": lambda: slot("4096"), "slot_1024": lambda: slot("1024")}
 
 
 def main(argv=None):

@@ -64,31 +64,31 @@ def figures(capsys):
 
 def test_known_errors(tmp_path, capsys):
     path = make(tmp_path / "frame.dat", errors={(2, 1, 1): 0.4e-3, (1, 2, 3): -0.7e-3})
-    assert frame_error.main(["x", str(path)]) == 0
+    assert frame_error.main(["x", "--frames", "3", str(path)]) == 0
     assert figures(capsys) == pytest.approx([0.0, 0.4, 0.7], abs=5e-3)
 
 
 def test_first_frame_is_not_judged(tmp_path, capsys):
     path = make(tmp_path / "frame.dat", errors={(0, 0, 2): 50e-3, (2, 0, 0): 0.3e-3})
-    assert frame_error.main(["x", str(path)]) == 0
+    assert frame_error.main(["x", "--frames", "3", str(path)]) == 0
     assert figures(capsys)[0] == pytest.approx(0.3, abs=5e-3)
 
 
 @pytest.mark.parametrize("order", [(0.2e-3, 0.6e-3), (0.6e-3, 0.2e-3)])
 def test_worst_in_either_order(tmp_path, capsys, order):
     path = make(tmp_path / "frame.dat", errors={(1, 0, 0): order[0], (1, 0, 3): order[1], (2, 0, 1): -order[0]})
-    assert frame_error.main(["x", str(path)]) == 0
+    assert frame_error.main(["x", "--frames", "3", str(path)]) == 0
     assert figures(capsys)[0] == pytest.approx(0.6, abs=5e-3)
 
 
 def test_sample_instant_is_the_feedback_falling_edge(tmp_path):
     data = waves.read(make(tmp_path / "frame.dat"), frame_error.SIGNALS)
-    found = frame_error.errors(data)
+    found = frame_error.errors(data, 3)
     assert max(abs(error) for pairs in found.values() for _, error in pairs) < 5e-6
 
 
 def test_judged_phases_are_the_conversion_clocks(tmp_path):
-    found = frame_error.errors(waves.read(make(tmp_path / "frame.dat"), frame_error.SIGNALS))
+    found = frame_error.errors(waves.read(make(tmp_path / "frame.dat"), frame_error.SIGNALS), 3)
     assert [len(found[channel]) for channel in range(3)] == [2 * CONVERSION_CLOCKS] * 3
 
 
@@ -101,11 +101,23 @@ def test_bad_input_fails(tmp_path, kind):
         make(path, drop="phi1")
     elif kind == "two_frames":
         make(path, frames=2)
-    assert frame_error.main(["x", str(path)]) == 1
+    assert frame_error.main(["x", "--frames", "3", str(path)]) == 1
 
 
 def test_vm_is_read_before_the_modulator_switch_opens(tmp_path, capsys):
     """The modulator's own switch throws charge onto VM as PHI1 falls; that kick is not the channel's."""
     path = make(tmp_path / "frame.dat", errors={(1, 1, 2): 0.2e-3}, spike=3e-3)
-    assert frame_error.main(["x", str(path)]) == 0
+    assert frame_error.main(["x", "--frames", "3", str(path)]) == 0
     assert figures(capsys) == pytest.approx([0.0, 0.2, 0.0], abs=5e-3)
+
+
+def test_two_frames_judge_the_second(tmp_path, capsys):
+    path = make(tmp_path / "frame.dat", frames=2, errors={(0, 0, 2): 3e-3, (1, 0, 1): 0.3e-3, (1, 2, 1): -0.5e-3})
+    assert frame_error.main(["x", "--frames", "2", str(path)]) == 0
+    assert figures(capsys) == pytest.approx([0.3, 0.0, 0.5], abs=5e-3)
+
+
+@pytest.mark.parametrize("argv", [["--frames", "2"], ["--frames", "one"], ["--frames", "1"], []])
+def test_frame_count_must_match_and_be_given(tmp_path, argv):
+    path = make(tmp_path / "frame.dat", frames=3)
+    assert frame_error.main(["x", *argv, str(path)]) == 1

@@ -29,7 +29,9 @@ def test_cmfb_ends_with_a_refresh_four_clocks_before_feedback_opens(mode):
 
 def test_slots_select_and_bias():
     assert clocks_high(TEST, "sel1") == list(range(81, 120))
-    assert clocks_high(TEST, "active1") == list(range(0, 40)) + list(range(80, 120))
+    assert clocks_high(TEST, "active0") == list(range(0, 80))
+    assert clocks_high(TEST, "active1") == list(range(0, 40)) + list(range(64, 120))
+    assert clocks_high(TEST, "active2") == list(range(0, 40)) + list(range(104, 160))
     resets = clocks_high(TEST, "mod_reset")
     assert resets == list(range(0, 48)) + list(range(80, 88)) + list(range(120, 128))
 
@@ -59,3 +61,20 @@ def test_modulator_phases_do_not_overlap():
     for (rise, _), (fall, _) in zip(one[::2], one[1::2]):
         assert fall - rise == pytest.approx(phases.CLOCK_PERIOD / 2 - phases.NONOVERLAP)
     assert two[0][0] - one[1][0] == pytest.approx(phases.NONOVERLAP)
+
+
+@pytest.mark.parametrize("channel", [1, 2])
+def test_first_judged_phase_comes_after_the_wake_up(channel):
+    """In the judged frame of the settling bench, W + 8.5 clocks lie between a channel's wake edge and its first judged phase."""
+    timeline = phases.settling_timeline()
+    hold_start = timeline.marks()["hold_start_1"]
+    steps = timeline.control(f"active{channel}")
+    wake = next(time for (time, level), (_, before) in zip(steps[1:], steps) if time > hold_start and level and not before)
+    one, _ = timeline.modulator()
+    first = next(time for time, level in one if not level and time > timeline.marks()[f"conversion_start_1_{channel}"])
+    assert first - (wake - phases.DELAY) == pytest.approx((phases.WAKE_CLOCKS + 8.5) * phases.CLOCK_PERIOD, abs=1e-12)
+
+
+def test_settling_stops_the_clock_in_the_third_frame_only():
+    timeline = phases.settling_timeline()
+    assert sorted(timeline.stops) == [(2, 79), (2, 119), (2, 159)]

@@ -12,6 +12,12 @@ on the OTA inputs (X) is frozen there, so S1's charge injection does not enter t
 S2 flips the capacitors around the OTA and the output equals the sampled input with the offset
 cancelled (correlated double sampling).
 
+Each OTA runs at full bias in the sample window and in its own conversion slot, and at about a
+third of it otherwise. Channels 1 and 2 wake 16 clocks before their slots. The mux inputs are
+T-switches whose middle nodes are clamped to VMID while open, so an idle channel cannot leak
+into VM. One channel is drawn in Magic (doc/channel_layout.png) and every channel of the core
+is simulated from its extraction.
+
 ```
                  SAMPLE FEEDBACK HOLD REFRESH TRANSFER
                    |      |       |       |       |
@@ -73,22 +79,25 @@ and *Design review* the faults found in the plan before design, with the run tha
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy,
-pytest and Matplotlib, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off
-command. `signoff` judges every figure against the locked limits. Its last line is the verdict,
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Python 3 with NumPy,
+pytest and Matplotlib, a Python with the klayout module for the layout picture (`PYTHON_EXE`),
+the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits. Its last line is the verdict,
 and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
 ## Use
 
 ```
-make          # compiles the sequencer for d_cosim
+make          # compiles the sequencer for d_cosim and draws the channel (build/layout)
 make frame    # whole-frame bench at typical, plot of VM in build/frame.png
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make ron` records the switch on-resistance at ss_cold and tt, and `make phases` types out the
-PWL phase sources of the block benches from `scripts/phases.py`.
+`make layout` also renders doc/channel_layout.png. `make ron` records the switch on-resistance
+at ss_cold and tt, `make phases` types out the PWL phase sources of the block benches from
+`scripts/phases.py`, `make crossings` runs each block's shortest bench at the crossings of the
+ranges (the note *Crossings of the ranges*), and `make slots` runs one full slot of each frame
+at ff_hot (about 80 minutes). None of these runs in CI.
 
 ## Layout of the project
 
@@ -96,8 +105,9 @@ PWL phase sources of the block benches from `scripts/phases.py`.
 |---|---|
 | circuit/ | one block a file, hand-written SPICE |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| layout/ | Magic Tcl scripts of the drawn channel, one a block and the top assembly |
 | benches/ | one ngspice deck a row, the modulator load, the bench sources and generated phases |
 | scripts/ | Python measurements that the decks' post steps run, and the phase generator |
 | signoff/ | configuration, the locked limits, the pending list |
-| tests/ | pytest for the scripts, with cases in tests/cases |
+| tests/ | pytest for the scripts, with cases in tests/cases and planted faults in tests/faults |
 | doc/ | datasheet, design review, design notes and records |
