@@ -190,3 +190,28 @@ Full slots at ff_hot
 Power with the wake-up
     Bench ``power`` at tt gave 1.2228 mW, against 1.2192 mW before the wake-up, an increase of
     3.6 uW.
+
+Extracted channel
+-----------------
+
+``signoff extract signoff/channel.toml`` gives 261 devices for one channel, one for each finger
+and capacitor unit, against 86 device lines in the schematic. Single runs of the core benches
+with three extracted channels, at tt on 2026-12-24 and on a machine running other simulations
+at the same time, took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic
+     - Extracted
+   * - frame, three frames, rate 0, full scale
+     - 10.7 min
+     - 17.1 min
+   * - sample_error, rate 0
+     - 0.8 min
+     - 1.2 min
+
+Since the frame runs would then set CI's length, the frame bench now ends after its second
+test-length frame, which is the one judged, and ``frame_error.py`` takes the number of frames
+in the run as an argument. The two configurations run side by side in ``make test``.

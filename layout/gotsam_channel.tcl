@@ -65,12 +65,10 @@ proc gotsam_channel::stack {x y} {
 }
 
 # Via arrays from a metal2 rail up to a metal4 strap, one pad per call
-proc gotsam_channel::rail_stack {x y1 y2 {up 1}} {
+proc gotsam_channel::rail_stack {x y1 y2} {
     rect m3 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
     rect via2 [expr {$x - 0.35}] [expr {$y1 + 0.1}] [expr {$x + 0.35}] [expr {$y2 - 0.1}]
-    if {$up} {
-        rect via3 [expr {$x - 0.35}] [expr {$y1 + 0.1}] [expr {$x + 0.35}] [expr {$y2 - 0.1}]
-    }
+    rect via3 [expr {$x - 0.35}] [expr {$y1 + 0.1}] [expr {$x + 0.35}] [expr {$y2 - 0.1}]
 }
 
 proc gotsam_channel::pin {name index layer x1 y1 x2 y2} {
@@ -130,8 +128,8 @@ proc gotsam_channel::draw {} {
     # BOTTOM PLATES
     # Both leave the right edge of the hold pair, come down right of the switches and
     # cross them on metal4 to the pins on their left edge.
-    foreach port_y {4.0 136.0} b_x {148.0 150.0} pin_y {10.5 14.48} {
-        set b_x [expr {$ota_x + $b_x}]
+    foreach port_y {4.0 136.0} b_x {91.0 93.0} pin_y {10.5 14.48} {
+        set b_x [expr {$sw_x + $b_x}]
         set from_x [expr {$hold_x + 141.84}]
         set from_y [expr {$hold_y + $port_y}]
         lassign [at switches 0.5 $pin_y] to_x to_y
@@ -245,7 +243,7 @@ proc gotsam_channel::draw {} {
     }
 
     # VSS
-    # A metal4 strap covers the OTA rail and steps up over the IB pin into the gap, where
+    # A metal4 strap covers the OTA rail and narrows above the IB pin into the gap, where
     # one column feeds the CMFB rail (extended on metal2) and the switch rail above.
     rect m4 0 0 [expr {$ota_x + 132.0}] 2.4
     rect m4 [expr {$ota_x + 132.0}] 1.4 [expr {$vss_x + 0.6}] 2.4
