@@ -25,18 +25,19 @@ vcm vcm 0 0.9
 .param step={hold_start_0 + 0.5u}
 .param t0a={sample_instant_0 - lead} t0b={sample_instant_0 + trail}
 .param t1a={sample_instant_1 - lead} t1b={sample_instant_1 + trail}
-vd0 d0 0 pwl(0 {level0-slope*lead} {t0a} {level0-slope*lead} {t0b} {level0+slope*trail}
-+ {step} {level0+slope*trail} {step+100n} {level0+slope*lead} {t1a} {level0+slope*lead} {t1b} {level0-slope*trail})
-vd1 d1 0 pwl(0 {level1-slope*lead} {t0a} {level1-slope*lead} {t0b} {level1+slope*trail}
-+ {step} {level1+slope*trail} {step+100n} {level1+slope*lead} {t1a} {level1+slope*lead} {t1b} {level1-slope*trail})
-vd2 d2 0 pwl(0 {level2-slope*lead} {t0a} {level2-slope*lead} {t0b} {level2+slope*trail}
-+ {step} {level2+slope*trail} {step+100n} {level2+slope*lead} {t1a} {level2+slope*lead} {t1b} {level2-slope*trail})
-bsp0 sp0 0 v = 0.9 + v(d0)/2
-bsn0 sn0 0 v = 0.9 - v(d0)/2
-bsp1 sp1 0 v = 0.9 + v(d1)/2
-bsn1 sn1 0 v = 0.9 - v(d1)/2
-bsp2 sp2 0 v = 0.9 + v(d2)/2
-bsn2 sn2 0 v = 0.9 - v(d2)/2
+* Each side has its own source, because behavioural sources here made the runs many times slower.
+vsp0 sp0 0 pwl(0 {0.9 + (level0-slope*lead)/2} {t0a} {0.9 + (level0-slope*lead)/2} {t0b} {0.9 + (level0+slope*trail)/2}
++ {step} {0.9 + (level0+slope*trail)/2} {step+100n} {0.9 + (level0+slope*lead)/2} {t1a} {0.9 + (level0+slope*lead)/2} {t1b} {0.9 + (level0-slope*trail)/2})
+vsn0 sn0 0 pwl(0 {0.9 - (level0-slope*lead)/2} {t0a} {0.9 - (level0-slope*lead)/2} {t0b} {0.9 - (level0+slope*trail)/2}
++ {step} {0.9 - (level0+slope*trail)/2} {step+100n} {0.9 - (level0+slope*lead)/2} {t1a} {0.9 - (level0+slope*lead)/2} {t1b} {0.9 - (level0-slope*trail)/2})
+vsp1 sp1 0 pwl(0 {0.9 + (level1-slope*lead)/2} {t0a} {0.9 + (level1-slope*lead)/2} {t0b} {0.9 + (level1+slope*trail)/2}
++ {step} {0.9 + (level1+slope*trail)/2} {step+100n} {0.9 + (level1+slope*lead)/2} {t1a} {0.9 + (level1+slope*lead)/2} {t1b} {0.9 + (level1-slope*trail)/2})
+vsn1 sn1 0 pwl(0 {0.9 - (level1-slope*lead)/2} {t0a} {0.9 - (level1-slope*lead)/2} {t0b} {0.9 - (level1+slope*trail)/2}
++ {step} {0.9 - (level1+slope*trail)/2} {step+100n} {0.9 - (level1+slope*lead)/2} {t1a} {0.9 - (level1+slope*lead)/2} {t1b} {0.9 - (level1-slope*trail)/2})
+vsp2 sp2 0 pwl(0 {0.9 + (level2-slope*lead)/2} {t0a} {0.9 + (level2-slope*lead)/2} {t0b} {0.9 + (level2+slope*trail)/2}
++ {step} {0.9 + (level2+slope*trail)/2} {step+100n} {0.9 + (level2+slope*lead)/2} {t1a} {0.9 + (level2+slope*lead)/2} {t1b} {0.9 + (level2-slope*trail)/2})
+vsn2 sn2 0 pwl(0 {0.9 - (level2-slope*lead)/2} {t0a} {0.9 - (level2-slope*lead)/2} {t0b} {0.9 - (level2+slope*trail)/2}
++ {step} {0.9 - (level2+slope*trail)/2} {step+100n} {0.9 - (level2+slope*lead)/2} {t1a} {0.9 - (level2+slope*lead)/2} {t1b} {0.9 - (level2-slope*trail)/2})
 rsp0 sp0 inp0 1k
 rsn0 sn0 inn0 1k
 rsp1 sp1 inp1 1k

@@ -215,3 +215,39 @@ at the same time, took:
 Since the frame runs would then set CI's length, the frame bench now ends after its second
 test-length frame, which is the one judged, and ``frame_error.py`` takes the number of frames
 in the run as an argument. The two configurations run side by side in ``make test``.
+
+Small step in hold
+------------------
+
+The stability bench breaks the loop inside the channel, so it runs on the schematic blocks
+even now that the channel is drawn. Bench ``channel_step`` (signoff/channel.toml, no row) gives
+the drawn channel a closed-loop check that needs no break: in hold, with the mux open, 10 fC is
+put on each X in opposite directions and the ratio of the second excursion of the output to the
+first is read as a damping and then as the phase margin of a second-order loop. It was run on
+2026-12-24 on the extraction and, with ``--schematic``, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and rate
+     - Schematic
+     - Extracted
+   * - tt, rate 0
+     - 10.1 %, 58.5 deg
+     - 0.6 %, 71.9 deg
+   * - ss_cold, rate 0
+     - 25.7 %, 42.8 deg
+     - 12.0 %, 56.4 deg
+   * - ff_hot, rate 0
+     - 0.9 %, 71.1 deg
+     - no second excursion
+   * - tt, ss_cold, ff_hot, rate 1
+     - no second excursion, except 0.5 %, 72.2 deg at ss_cold
+     - no second excursion
+
+The extracted channel rings less than its schematic in every case. The OTA's layout puts
+about half of the schematic's junction area on the fold nodes, which is the likely reason. The
+readings are well below the loop margins of the stability bench (at least 70.9 deg at every
+corner and crossing), because the injected charge first lands on the output load and the
+response is not that of a second-order loop, so only the comparison between the two columns
+is used here. The stability figure in the table of results stays the schematic's.
