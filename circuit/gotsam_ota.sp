@@ -28,12 +28,13 @@ xsink_p sink_p CMC VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=20.3 as=20.
 xsink_n sink_n CMC VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * OUTPUT COMPENSATION
-* Each output sees 1.5 pF through 1 kOhm to VSS. The zero keeps 60 degrees in hold while the mux leaves the output unloaded.
+* Each output sees 1.0 pF through 1 kOhm to VSS. The zero keeps 60 degrees in hold while the mux leaves the output unloaded,
+* and 1.0 pF rather than 1.5 pF leaves the extracted channel's half-bias settling inside its row.
 * 1.41 um is a width that the layout generator draws; 3.26 um long keeps the 1.03 kOhm of the first cut
 xzero_p OUTP comp_p VSS sky130_fd_pr__res_high_po_1p41 l=3.26
 xzero_n OUTN comp_n VSS sky130_fd_pr__res_high_po_1p41 l=3.26
-xcomp_p comp_p VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcomp_n comp_n VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcomp_p comp_p VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=18
+xcomp_n comp_n VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=18
 
 * INPUT BIAS DIODE
 * lvt and L 2 um so that IB sits near 0.78 V at ss_cold, leaving headroom for the mirror that sinks it

@@ -5,6 +5,9 @@ The locked corners take the process, supply and temperature extremes together. W
 block's shortest bench once more at the crossings that the specification's ranges allow, with
 ``make crossings`` on 2026-12-24. Every block was simulated from its schematic, because the
 channel was not drawn yet at that point. Mismatch samples were left out (``--samples 0``).
+The OTA's compensation capacitors were 1.5 pF then. After they became 1.0 pF (the note *Hold
+settling of the drawn channel at half bias*) the stability bench was run again at every
+crossing, and the phase margins below are from that run. The other columns were not run again.
 
 The crossings that have no locked corner are defined in ``benches/crossings.toml``, which adds
 corners to the sign-off configuration for this run only. Fast and hot at low supply is the
@@ -48,42 +51,42 @@ Results
      - Worst switch against its budget
    * - ss_cold
      - 0.163 mV
-     - 76.5 / 85.7 deg
+     - 68.4 / 82.5 deg
      - 2.44 us
      - S3 2169 Ohm of 3 kOhm
    * - ff_hot at 1.62 V
      - 0.445 mV
-     - 73.3 / 88.2 deg
+     - 67.9 / 85.5 deg
      - 2.44 us
      - S3 2066 Ohm of 3 kOhm
    * - ss_cold, passives low
      - 0.178 mV
-     - 70.9 / 83.1 deg
+     - 62.9 / 79.9 deg
      - 2.76 us
      - S3 2169 Ohm of 3 kOhm
    * - ff_hot, passives high
      - 0.239 mV
-     - 79.3 / 89.9 deg
+     - 72.8 / 87.7 deg
      - 2.44 us
      - S3 1702 Ohm of 3 kOhm
    * - sf, -40 C
      - 0.179 mV
-     - 76.5 / 89.3 deg
+     - 69.6 / 86.5 deg
      - 2.76 us
      - S3 1668 Ohm of 3 kOhm
    * - sf, 105 C
      - 0.409 mV
-     - 75.5 / 89.0 deg
+     - 69.6 / 86.2 deg
      - 2.44 us
      - S3 2305 Ohm of 3 kOhm
    * - fs, -40 C
      - 0.161 mV
-     - 74.7 / 82.5 deg
+     - 66.4 / 79.5 deg
      - missed
      - S3 1897 Ohm of 3 kOhm
    * - fs, 105 C
      - 0.381 mV
-     - 75.3 / 86.8 deg
+     - 69.5 / 83.4 deg
      - 2.36 us
      - S3 2508 Ohm of 3 kOhm
 

@@ -107,7 +107,8 @@ Checks of the method
 --------------------
 
 These runs were made once with ``signoff sim`` on 2026-12-24, on the schematic, after the
-wake-up and the mux T-switches were in.
+wake-up and the mux T-switches were in and before the OTA's compensation capacitors were
+reduced to 1.0 pF.
 
 PSRR against a transient run
     Bench ``psrr_transient`` runs the .ac of the psrr bench and then, in the same run, a
@@ -224,7 +225,8 @@ even now that the channel is drawn. Bench ``channel_step`` (signoff/channel.toml
 the drawn channel a closed-loop check that needs no break: in hold, with the mux open, 10 fC is
 put on each X in opposite directions and the ratio of the second excursion of the output to the
 first is read as a damping and then as the phase margin of a second-order loop. It was run on
-2026-12-24 on the extraction and, with ``--schematic``, on the schematic.
+2026-12-24 on the extraction and, with ``--schematic``, on the schematic, with the
+compensation capacitors at 1.0 pF. Each cell gives the ratio and the margin it reads as.
 
 .. list-table::
    :header-rows: 1
@@ -233,21 +235,27 @@ first is read as a damping and then as the phase margin of a second-order loop. 
      - Schematic
      - Extracted
    * - tt, rate 0
-     - 10.1 %, 58.5 deg
-     - 0.6 %, 71.9 deg
-   * - ss_cold, rate 0
-     - 25.7 %, 42.8 deg
      - 12.0 %, 56.4 deg
+     - 3.7 %, 66.4 deg
+   * - ss_cold, rate 0
+     - 25.9 %, 42.6 deg
+     - 13.1 %, 55.2 deg
    * - ff_hot, rate 0
+     - 5.8 %, 63.6 deg
+     - 1.5 %, 69.9 deg
+   * - tt, rate 1
      - 0.9 %, 71.1 deg
      - no second excursion
-   * - tt, ss_cold, ff_hot, rate 1
-     - no second excursion, except 0.5 %, 72.2 deg at ss_cold
+   * - ss_cold, rate 1
+     - 3.2 %, 67.1 deg
      - no second excursion
+   * - ff_hot, rate 1
+     - 1.3 %, 70.3 deg
+     - 0.1 %, 73.9 deg
 
 The extracted channel rings less than its schematic in every case. The OTA's layout puts
 about half of the schematic's junction area on the fold nodes, which is the likely reason. The
-readings are well below the loop margins of the stability bench (at least 70.9 deg at every
+readings are well below the loop margins of the stability bench (at least 62.9 deg at every
 corner and crossing), because the injected charge first lands on the output load and the
 response is not that of a second-order loop, so only the comparison between the two columns
 is used here. The stability figure in the table of results stays the schematic's.

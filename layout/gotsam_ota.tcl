@@ -324,8 +324,8 @@ proc gotsam_ota::draw {} {
         paint_side $side metal3 19.9 41.07 20.5 41.67
         via_m3 $x 41.37
         paint_side $side metal4 19.95 41.0 22.8 41.74
-        place_device xcomp_$net sky130_fd_pr__cap_mim_m3_1 metal3 [mirror $side 36.295] 39.2 w 27 l 27
-        for {set y 27.0} {$y <= 51.0} {set y [expr {$y + 2.0}]} {
+        place_device xcomp_$net sky130_fd_pr__cap_mim_m3_1 metal3 [mirror $side 36.295] 39.2 w 27 l 18
+        for {set y 31.0} {$y <= 47.0} {set y [expr {$y + 2.0}]} {
             via_m2 [mirror $side 49.6] $y
         }
     }

@@ -28,3 +28,7 @@ The same runs at tt, ss_cold and ff_hot, at full and at half bias, now give at l
 degrees in hold without the load, at least 69 degrees with it, at least 86 degrees in
 sample, and at least 84 degrees in the common-mode loop. The worst hold-settling error is
 0.05 mV (ss_cold, half bias, full scale).
+
+The capacitors were later reduced to 1.0 pF for the settling of the drawn channel at half
+bias, which the note *Hold settling of the drawn channel at half bias* describes with the
+margins that followed.
