@@ -138,7 +138,12 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
        broke the frame script, which needed three frames.
      - medium
      - The slowdown is measured on the extracted channel and every bench's CPU time is recorded.
-     - The note *Sign-off runs*.
+       The frame bench ends after its judged frame, ``frame_error.py`` takes the number of frames
+       as a tested argument, and the two configurations run side by side. CI with three
+       extracted channels still took 65.8 minutes on 8 cores, against the 45 planned; that miss
+       is listed in ``signoff/pending``.
+     - The note *Sign-off runs* (run times of the extracted channel and of CI); the tests of
+       ``frame_error.py --frames``.
    * - D14
      - A crossing kept as ff_hot with the supply set to 1.62 V simulates passives low, and the
        other crossings have no locked corner at all, while a new corner in the sign-off

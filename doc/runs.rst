@@ -259,3 +259,61 @@ readings are well below the loop margins of the stability bench (at least 62.9 d
 corner and crossing), because the injected charge first lands on the output load and the
 response is not that of a second-order loop, so only the comparison between the two columns
 is used here. The stability figure in the table of results stays the schematic's.
+
+Continuous integration with the drawn channel
+---------------------------------------------
+
+``.ci/run`` was run on 2026-12-24 in a fresh clone, with an empty HOME, at the commit that
+reduced the OTA's compensation capacitors to 1.0 pF. It passed the 60 unit tests, and
+``make test`` ran the two configurations side by side: signoff/channel.toml ended SIGNOFF PASS
+(DRC, LVS, extraction, the channel_sample_error row and the crossed-X-taps fault), and
+signoff/gotsam.toml ended SIGNOFF OPEN with 16 of 23 rows met; the seven open rows are those of
+the model, the logic bench and the flow, which are not built. Its planted fault (the VMID
+divider) was caught. The README's table of results gives the figures of this run.
+
+In signoff/gotsam.toml every run's cells.spice holds gotsam_channel "extracted by Magic",
+while gotsam_bias and gotsam_mux come from their SPICE netlists, and signoff writes "met on
+the schematic" as the status of every row and "schematic" as the netlist in values.csv. In
+signoff/channel.toml, where the channel alone is simulated, the row's status is "met". Only
+these outputs were read; signoff's rule for the label was not looked into further.
+
+The run took 65.8 minutes of wall time and 515 CPU-minutes of user time, against the 45
+minutes that the plan allows on 8 cores and the 30 that the specification aims at. This is
+not met and stands in ``signoff/pending`` (``ci_time``). The frame bench already ends after
+its judged frame and the two configurations already run side by side; the run is bound by CPU
+time (515 CPU-minutes on 8 cores is 64 minutes), so only cheaper benches can shorten it. The
+run times below are from ``scripts/run_times.py`` on the clone's build/signoff/gotsam and
+build/signoff/channel; with both configurations running, slightly more runs than cores were
+active at times, so a run's wall time can exceed its CPU time.
+
++----------------------+--------+--------------+--------------+
+| Bench                |   Runs | Longest, min |   Total, min |
++======================+========+==============+==============+
+| droop                |     70 |          1.5 |         55.9 |
++----------------------+--------+--------------+--------------+
+| frame                |     12 |         19.4 |        212.2 |
++----------------------+--------+--------------+--------------+
+| power                |      1 |         17.0 |         17.0 |
++----------------------+--------+--------------+--------------+
+| psrr                 |     48 |          0.2 |          4.7 |
++----------------------+--------+--------------+--------------+
+| sample_error         |     54 |          2.5 |        109.8 |
++----------------------+--------+--------------+--------------+
+| settling             |      6 |         16.9 |         96.1 |
++----------------------+--------+--------------+--------------+
+| skew                 |      3 |          2.6 |          6.3 |
++----------------------+--------+--------------+--------------+
+| stability            |      6 |          0.1 |          0.6 |
++----------------------+--------+--------------+--------------+
+| startup              |      3 |          4.8 |         13.8 |
++----------------------+--------+--------------+--------------+
+| channel_sample_error |      6 |          1.5 |          8.0 |
++----------------------+--------+--------------+--------------+
+| all                  |    209 |              |        524.4 |
++----------------------+--------+--------------+--------------+
+
+The frame runs cost 1.9 times their schematic figure of the first whole run (12 runs, 114
+minutes, three frames then, two now), and the sample_error runs 2.6 times. The frame runs and
+the 54 sample_error runs hold 61 % of the CPU time; their largest time step (1 ns and 2 ns)
+and the number of mismatch runs are where a shorter CI would start, each checked against the
+figures of this run before it is kept.

@@ -47,32 +47,52 @@ is simulated from its extraction.
 
 ## Results
 
-Every figure below comes from the schematic (all blocks as SPICE netlists with estimated wire
-loads; nothing is drawn or extracted yet) and was made by the first whole
-`signoff run signoff/gotsam.toml` on 2026-12-24, which the note *Sign-off runs* in doc/
-describes. Each is the worst over the corners tt, ss_cold and ff_hot and over both rates, unless
-the row says otherwise. The design is not signed off: the rows marked open stand in
-`signoff/pending`, so the verdict is SIGNOFF OPEN at best.
+Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-24, at the commit that
+reduced the OTA's compensation capacitors to 1.0 pF, which runs `signoff run` on
+signoff/gotsam.toml and signoff/channel.toml side by side (the note *Sign-off runs* in doc/).
+Each is the worst over the corners tt, ss_cold and ff_hot and over both rates, unless the row
+says otherwise. In the column "Netlist", *extracted* means that the three channels were
+simulated from Magic's extraction of the drawn channel (261 devices each), while the bias
+block, the mux and the routes between blocks stay SPICE netlists with estimated wire loads;
+signoff prints these rows as "met on the schematic" because part of the netlist is not drawn.
+*Schematic* means the SPICE netlists of every block. The design is not signed off: the rows
+marked open stand in `signoff/pending`, so signoff/gotsam.toml ends SIGNOFF OPEN, and
+signoff/channel.toml ends SIGNOFF PASS.
 
-| Row | Limit | Worst | Where | Bench | Status |
-|---|---|---|---|---|---|
-| Whole frame, VM against the sampled input (typical) | 1.0 mV | 0.144 mV | tt, full scale, rate 0 | frame | met |
-| Whole frame, VM against the sampled input | 1.0 mV | 0.584 mV | ff_hot, full scale, rate 1 | frame | met |
-| Sampled-value error, each channel | 1.0 mV | 0.549 mV | ff_hot, rate 1 | sample_error | met |
-| Sampled-value error, 8 mismatch samples a corner | 1.0 mV | 0.603 mV | ff_hot, rate 1 | sample_error | met |
-| Droop over 185 us at 105 C, 4096 Hz | 0.3 mV | 0.012 mV | ss_cold process | droop | met |
-| Droop over 740 us at 105 C, 1024 Hz | 1.2 mV | 0.011 mV | ff_hot | droop | met |
-| Hold settling with the switched modulator load | 0.2 mV | 0.242 mV | ff_hot, rate 1 | settling | open |
-| PSRR at 2.048 kHz, 8 mismatch samples a corner | 60 dB min | 69.5 dB | ss_cold, rate 0 | psrr | met |
-| Power, 4096 Hz frame | 1.5 mW | 1.219 mW | tt | power | met |
-| Differential phase margin, sample and hold, with and without load | 60 deg min | 73.0 deg | ff_hot, rate 1 | stability | met |
-| Common-mode phase margin | 45 deg min | 85.6 deg | ss_cold, rate 1 | stability | met |
-| Start-up after the supply ramp | 20 us | 2.45 us | ss_cold | startup | met |
-| Sampling skew between channels (stretch) | 1 ns | 0.00003 ns | ss_cold | skew | met |
-| Model SNDR at -1 dBFS (80 dB stretch) | 74 dB min | | | model | open, not built |
-| Model against transistors | 0.2 mV | | | model | open, not built |
-| Logic bench and reset test | 0 failures | | | logic | open, not built |
-| Routed sequencer: setup, hold, violations | 0 ns min, 0 | | | flow | open, not built |
+| Row | Limit | Worst | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Whole frame, VM against the sampled input (typical) | 1.0 mV | 0.143 mV | tt, full scale, rate 0 | frame | extracted | met |
+| Whole frame, VM against the sampled input | 1.0 mV | 0.332 mV | ff_hot, full scale, rate 1 | frame | extracted | met |
+| Sampled-value error, each channel | 1.0 mV | 0.268 mV | ff_hot, rate 1 | sample_error | extracted | met |
+| Sampled-value error, 8 mismatch samples a corner | 1.0 mV | 0.286 mV | ff_hot, rate 1, sample 6 | sample_error | extracted | met |
+| Sampled-value error of the drawn channel alone | 1.0 mV | 0.269 mV | ff_hot, rate 1 | channel_sample_error | extracted, channel alone | met |
+| Droop over 185 us at 105 C, 4096 Hz | 0.3 mV | 0.013 mV | ss_cold process | droop | extracted | met |
+| Droop over 740 us at 105 C, 1024 Hz | 1.2 mV | 0.014 mV | ff_hot | droop | extracted | met |
+| Droop at 4096 Hz, 8 mismatch samples a corner (own row) | 0.3 mV | 0.016 mV | ss_cold process, sample 6 | droop | extracted | met |
+| Droop at 1024 Hz, 8 mismatch samples a corner (own row) | 1.2 mV | 0.028 mV | ff_hot, sample 6 | droop | extracted | met |
+| Droop at 4096 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 0.3 mV | 0.070 mV | sample 4 | droop | extracted | met |
+| Droop at 1024 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 1.2 mV | 0.287 mV | sample 4 | droop | extracted | met |
+| Hold settling with the switched modulator load | 0.2 mV | 0.118 mV | ss_cold, rate 1 | settling | extracted | met |
+| PSRR at 2.048 kHz, 8 mismatch samples a corner | 60 dB min | 68.9 dB | ss_cold, rate 0, sample 6 | psrr | extracted | met |
+| Power, 4096 Hz frame | 1.5 mW | 1.252 mW | tt | power | extracted | met |
+| Differential phase margin, sample and hold, with and without load | 60 deg min | 67.3 deg | ff_hot, rate 0 | stability | schematic | met |
+| Common-mode phase margin | 45 deg min | 82.5 deg | ss_cold, rate 1 | stability | schematic | met |
+| Start-up after the supply ramp | 20 us | 2.76 us | ss_cold | startup | extracted | met |
+| Sampling skew between channels (stretch), no mismatch samples | 1 ns | 0.277 ns | ss_cold | skew | extracted | met |
+| Model SNDR at -1 dBFS (80 dB stretch) | 74 dB min | | | model | | open, not built |
+| Model against transistors | 0.2 mV | | | model | | open, not built |
+| Logic bench and reset test | 0 failures | | | logic | | open, not built |
+| Routed sequencer: setup, hold, violations | 0 ns min, 0 | | | flow | | open, not built |
+
+The stability bench breaks each loop inside the channel, so it runs on the schematic blocks;
+the drawn channel's closed-loop check (the overshoot of a small step in hold, bench
+`channel_step`) is recorded beside the schematic's in the note *Sign-off runs*. The skew row
+runs without mismatch, so the figure is the skew of the three channels at minus full scale, zero
+and plus full scale, with the phase lines' estimated resistance and no random mismatch; it is
+0.075 ns at tt and 0.147 ns at ff_hot. The crossings of the ranges outside the locked corners (`make crossings`) are in the
+note *Crossings of the ranges*; start-up at fs, -40 C and 1.62 V misses there and is listed in
+`signoff/pending`. The same CI run took 66 minutes of wall time on 8 cores, longer than the
+45 minutes planned; that miss is listed too.
 
 The note *Switch on-resistance* in doc/ holds the .dc sweep of every switch against its budget,
 and *Design review* the faults found in the plan before design, with the run that covers each.
