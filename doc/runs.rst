@@ -263,8 +263,8 @@ is used here. The stability figure in the table of results stays the schematic's
 Continuous integration with the drawn channel
 ---------------------------------------------
 
-``.ci/run`` was run on 2026-12-24 in a fresh clone, with an empty HOME, at the commit that
-reduced the OTA's compensation capacitors to 1.0 pF. It passed the 60 unit tests, and
+``.ci/run`` was run on 2026-12-24 in a fresh clone, with an empty HOME, at commit 55cc2e1,
+which reduced the OTA's compensation capacitors to 1.0 pF. It passed the 60 unit tests, and
 ``make test`` ran the two configurations side by side: signoff/channel.toml ended SIGNOFF PASS
 (DRC, LVS, extraction, the channel_sample_error row and the crossed-X-taps fault), and
 signoff/gotsam.toml ended SIGNOFF OPEN with 16 of 23 rows met; the seven open rows are those of

@@ -32,3 +32,7 @@ Each compensation capacitor is 27 um by 18 um of cap_mim_m3_1 (1.0 pF), drawn at
 place with the same connections. The stability bench on the schematic then gave at least
 67.3 deg at the locked corners and 62.9 deg at the worst crossing (ss, -40 C, 1.62 V, passives
 low).
+
+The CI run at commit 55cc2e1 (the note *Sign-off runs*), with the three channels extracted,
+then gave at most 0.118 mV on the settling row (ss_cold, rate 1), and 0.095 mV at ff_hot and
+rate 1.

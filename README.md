@@ -47,14 +47,15 @@ is simulated from its extraction.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-24, at the commit that
-reduced the OTA's compensation capacitors to 1.0 pF, which runs `signoff run` on
+Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-24, at commit 55cc2e1
+(the OTA's compensation capacitors reduced to 1.0 pF), which runs `signoff run` on
 signoff/gotsam.toml and signoff/channel.toml side by side (the note *Sign-off runs* in doc/).
 Each is the worst over the corners tt, ss_cold and ff_hot and over both rates, unless the row
 says otherwise. In the column "Netlist", *extracted* means that the three channels were
 simulated from Magic's extraction of the drawn channel (261 devices each), while the bias
 block, the mux and the routes between blocks stay SPICE netlists with estimated wire loads;
-signoff prints these rows as "met on the schematic" because part of the netlist is not drawn.
+signoff prints these rows as "met on the schematic" (part of the netlist is not drawn; its
+rule for the label was not looked into).
 *Schematic* means the SPICE netlists of every block. The design is not signed off: the rows
 marked open stand in `signoff/pending`, so signoff/gotsam.toml ends SIGNOFF OPEN, and
 signoff/channel.toml ends SIGNOFF PASS.
@@ -87,10 +88,10 @@ signoff/channel.toml ends SIGNOFF PASS.
 The stability bench breaks each loop inside the channel, so it runs on the schematic blocks;
 the drawn channel's closed-loop check (the overshoot of a small step in hold, bench
 `channel_step`) is recorded beside the schematic's in the note *Sign-off runs*. The skew row
-runs without mismatch, so the figure is the skew of the three channels at minus full scale, zero
-and plus full scale, with the phase lines' estimated resistance and no random mismatch; it is
-0.075 ns at tt and 0.147 ns at ff_hot. The crossings of the ranges outside the locked corners (`make crossings`) are in the
-note *Crossings of the ranges*; start-up at fs, -40 C and 1.62 V misses there and is listed in
+runs without mismatch, so its figure is the skew of the three channels at minus full scale,
+zero and plus full scale, with the phase lines' estimated resistance; it is 0.075 ns at tt and
+0.147 ns at ff_hot. The crossings of the ranges outside the locked corners (`make crossings`)
+are in the note *Crossings of the ranges*, from schematic runs; start-up at fs, -40 C and 1.62 V misses there and is listed in
 `signoff/pending`. The same CI run took 66 minutes of wall time on 8 cores, longer than the
 45 minutes planned; that miss is listed too.
 
