@@ -2,11 +2,13 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout frame test pytest signoff phases ron crossings slots clean
+.PHONY: all layout flow frame test pytest signoff phases ron crossings slots clean
 
 all: build/gotsam_sequencer.vvp build/layout/gotsam_channel.gds
 
@@ -21,6 +23,11 @@ build/layout/gotsam_channel.gds: $(wildcard layout/*.tcl)
 
 layout: build/layout/gotsam_channel.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/channel_layout.png
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow:
+	flow/run.sh
+	$(PYTHON_EXE) scripts/plot_layout.py build/flow/results/sky130hd/gotsam_sequencer/base/6_final.gds doc/sequencer_layout.png 600
 
 # GENERATED BENCH PHASES
 PHASES := benches/settling_phases.sp benches/sample_error_phases.sp benches/droop_phases.sp benches/channel_phases.sp

@@ -13,9 +13,10 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20),
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: plot_layout.py LAYOUT.gds OUT.png")
+    if len(argv) not in (3, 4):
+        sys.exit("usage: plot_layout.py LAYOUT.gds OUT.png [WIDTH]")
     gds, png = argv[1], argv[2]
+    width = int(argv[3]) if len(argv) == 4 else WIDTH
     if not os.path.isfile(gds):
         sys.exit(f"no such layout: {gds}")
     try:
@@ -43,8 +44,8 @@ def main(argv):
 
     view.zoom_fit()
     box = view.cellview(0).layout().top_cell().dbbox()
-    height = max(1, round(WIDTH * box.height() / box.width()))
-    view.save_image(png, WIDTH, height)
+    height = max(1, round(width * box.height() / box.width()))
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
