@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout flow frame test pytest signoff phases ron crossings slots clean
+.PHONY: all layout model logic flow frame test pytest signoff phases ron crossings slots clean
 
 all: build/gotsam_sequencer.vvp build/layout/gotsam_channel.gds
 
@@ -23,6 +23,15 @@ build/layout/gotsam_channel.gds: $(wildcard layout/*.tcl)
 
 layout: build/layout/gotsam_channel.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/channel_layout.png
+
+# MODEL AT TYPICAL, WITH THE SPECTRUM OF CHANNEL 0
+model: all
+	$(SIGNOFF) sim signoff/gotsam.toml model --corner tt --out build/model
+	$(PYTHON) scripts/plot_spectrum.py build/model/spec/model/tt/conversions.txt doc/model_spectrum.png --channel 0
+
+# SEQUENCER LOGIC BENCH AND RESET TEST
+logic:
+	$(PYTHON) scripts/logic_bench.py
 
 # SEQUENCER THROUGH THE STOCK FLOW
 flow:

@@ -25,8 +25,9 @@ set_input_delay -clock clk -max [expr {0.5 * $period}] $mode_inputs
 set_input_delay -clock clk -min 0.0 $mode_inputs
 
 # RESET
-# RST_N is asynchronous and clears only the two-stage synchronizer, which resamples its release on
-# CLK. Its path is bounded at 10 ns without the tree's latency, and has no removal check.
+# RST_N is asynchronous. It clears the two-stage reset synchronizer and the mode registers, which
+# reload from the pins before the first frame, so its release needs no removal check. Its path is
+# bounded at 10 ns without the tree's latency.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -52,16 +52,27 @@ module gotsam_sequencer (
   logic [WIDTH-1:0] last;
 
   // MODE PINS
-  always_ff @(posedge clk) begin
-    rate_sync   <= rate;
-    length_sync <= test_length;
-  end
+  // These registers are cleared by RST_N itself, because HALF is an output and would
+  // otherwise be unknown for the first clock after power-up. They load again in the two
+  // clocks of the synchronizer, so the first frame still has the pins' length.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      rate_sync   <= 1'b0;
+      length_sync <= 1'b0;
+    end else begin
+      rate_sync   <= rate;
+      length_sync <= test_length;
+    end
 
-  // The count rests at all ones in reset, past the end of every frame, so the mode
-  // registers load on each clock of the reset and then only at the end of a frame.
+  // The count rests at all ones until the synchronizer releases it, past the end of every
+  // frame, so the mode registers load on each clock before the first frame and then only
+  // at the end of a frame.
   // The all-ones term lets them load while last is still unknown in a gate-level run.
-  always_ff @(posedge clk)
-    if (&count || count >= last) begin
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      half        <= 1'b0;
+      short_frame <= 1'b0;
+    end else if (&count || count >= last) begin
       half        <= rate_sync;
       short_frame <= length_sync;
     end

@@ -1,4 +1,4 @@
-"""Types out the PWL phase sources of the block benches from the sequencer's frame table."""
+"""Types out the PWL phase sources of the block benches, and the logic bench's table, from the sequencer's frame table."""
 
 import argparse
 import dataclasses
@@ -195,15 +195,31 @@ def slot(mode):
                  f"Slot phases: sample window and slot 0 of a {mode} frame, the clock stopped high at the slot's last clock")
 
 
+def table(mode):
+    """One line of control bits for each clock of a frame, in the order of CONTROLS, for $readmemb."""
+    frame = Frame(*MODES[mode])
+    lines = ["// " + " ".join(CONTROLS)]
+    lines += ["".join(str(int(frame.level(name, clock))) for name in CONTROLS) for clock in range(frame.length)]
+    return "\n".join(lines) + "\n"
+
+
 SCENARIOS = {"settling": settling, "sample_error": sample_error, "droop": droop, "channel": channel,
              "slot_4096": lambda: slot("4096"), "slot_1024": lambda: slot("1024")}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("scenario", choices=sorted(SCENARIOS))
+    parser.add_argument("scenario", choices=sorted(SCENARIOS) + ["table"])
+    parser.add_argument("mode", nargs="?", choices=sorted(MODES), help="frame mode of the table")
     args = parser.parse_args(argv)
-    sys.stdout.write(SCENARIOS[args.scenario]())
+    if args.scenario == "table":
+        if args.mode is None:
+            parser.error("table needs a mode")
+        sys.stdout.write(table(args.mode))
+    elif args.mode is not None:
+        parser.error(f"{args.scenario} takes no mode")
+    else:
+        sys.stdout.write(SCENARIOS[args.scenario]())
 
 
 if __name__ == "__main__":

@@ -78,3 +78,34 @@ def test_first_judged_phase_comes_after_the_wake_up(channel):
 def test_settling_stops_the_clock_in_the_third_frame_only():
     timeline = phases.settling_timeline()
     assert sorted(timeline.stops) == [(2, 79), (2, 119), (2, 159)]
+
+
+def test_table_rows_of_the_test_length():
+    lines = phases.table("test").splitlines()
+    assert lines[0].split()[1:] == phases.CONTROLS
+    rows = lines[1:]
+    assert len(rows) == 160 and all(len(row) == len(phases.CONTROLS) for row in rows)
+    assert rows[0] == "000000111001"
+    assert rows[37] == "110000111001"
+    assert rows[38] == "100000111001"
+    assert rows[81] == "001010010011"
+
+
+@pytest.mark.parametrize("mode", sorted(phases.MODES))
+def test_table_follows_the_frame_levels(mode):
+    frame = phases.Frame(*phases.MODES[mode])
+    rows = phases.table(mode).splitlines()[1:]
+    assert len(rows) == frame.length
+    for name, column in zip(phases.CONTROLS, zip(*rows)):
+        assert [int(bit) for bit in column] == [int(frame.level(name, clock)) for clock in range(frame.length)]
+
+
+def test_table_command(capsys):
+    phases.main(["table", "4096"])
+    assert capsys.readouterr().out == phases.table("4096")
+
+
+@pytest.mark.parametrize("argv", [["table"], ["table", "2048"], ["droop", "test"]])
+def test_table_command_refuses_a_wrong_mode(argv):
+    with pytest.raises(SystemExit):
+        phases.main(argv)

@@ -1,0 +1,228 @@
+import sys
+
+import numpy
+import pytest
+
+import model_bench
+import phases
+import waves
+from waveforms import write
+
+# error of channel k at input v: offset + gain v + curvature v**2 + cubic v**3
+ERRORS = {0: (0.1e-3, -250e-6, 20e-6, -40e-6), 1: (-0.2e-3, -200e-6, -10e-6, 30e-6), 2: (0.05e-3, 100e-6, 0.0, -60e-6)}
+DROOP = {0: 2e-3, 1: 2e-3, 2: 2e-3}  # V/s at zero input
+DROOP_SLOPE = -5e-3  # V/s per V
+RESIDUE = {0: [-5e-6, 1e-6, 0.5e-6, 0.2e-6], 1: [8e-6, -2e-6, -1e-6, 0], 2: [3e-6, 2e-6, 1e-6, 1e-6]}
+
+
+def error(channel, level):
+    offset, gain, curvature, cubic = ERRORS[channel]
+    return offset + gain * level + curvature * level ** 2 + cubic * level ** 3
+
+
+def synthetic(path, plan, warm_up_error=0.0, drop=None, garble=False, mux_error=0.0):
+    """Waveforms of a run of the plan: held values from ERRORS, droop from DROOP, and VM with RESIDUE and a static mux error."""
+    marks = []
+    residue_frame = plan.kinds.index("residue") if "residue" in plan.kinds else None
+    if residue_frame is not None:
+        for channel, clocks in model_bench.residue_clocks(plan.timeline.frames[residue_frame]).items():
+            edge, high = plan.clock(residue_frame, clocks[-1])
+            marks.append((edge + high - waves.PHASE_LEAD, channel, None))
+            for phase, clock in enumerate(clocks):
+                marks.append((plan.clock(residue_frame, clock)[0] + phases.CLOCK_PERIOD / 2 - waves.PHASE_LEAD, channel, phase))
+    special = numpy.array([instant for instant, _, _ in marks])
+    starts = [0.0] + [plan.clock(frame, 0)[0] + model_bench.STEP_DELAY for frame in range(1, len(plan.kinds))] + [numpy.inf]
+    steps = numpy.array(starts[1:-1])
+    time = numpy.unique(numpy.concatenate([numpy.arange(0, plan.end, 20e-9), special, special - 0.2e-9, special + 0.2e-9,
+                                           steps, steps - 1e-12, [plan.end]]))
+    columns = {"time": time}
+    droop_start = None
+    if "droop" in plan.kinds:
+        frame = plan.kinds.index("droop")
+        droop_start = plan.clock(frame, model_bench.DROOP.sample_clocks)[0] + phases.DELAY
+    for channel in range(3):
+        output, source = numpy.zeros_like(time), numpy.zeros_like(time)
+        for frame, levels in enumerate(plan.levels):
+            inside = (time >= starts[frame]) & (time < starts[frame + 1])
+            level = levels[channel]
+            held = level + error(channel, level) + (warm_up_error if plan.kinds[frame] == "warm-up" else 0.0)
+            output[inside] = held
+            source[inside] = level
+            if plan.kinds[frame] == "droop":
+                late = inside & (time > droop_start)
+                output[late] += (DROOP[channel] + DROOP_SLOPE * held) * (time[late] - droop_start)
+        columns[f"xdut.outp{channel}"], columns[f"xdut.outn{channel}"] = 0.9 + output / 2, 0.9 - output / 2
+        columns[f"sp{channel}"], columns[f"sn{channel}"] = 0.9 + source / 2, 0.9 - source / 2
+    vm = numpy.zeros_like(time)
+    for instant, channel, phase in marks:
+        level = plan.levels[residue_frame][channel]
+        reference = level + error(channel, level)
+        value = reference if phase is None else reference * (1 + RESIDUE[channel][phase])
+        vm[numpy.abs(time - instant) <= 0.21e-9] = value * (1 + mux_error)
+    columns["vmp"], columns["vmn"] = 0.9 + vm / 2, 0.9 - vm / 2
+    if drop:
+        del columns[drop]
+    write(path, columns)
+    if garble:
+        lines = path.read_text().split("\n")
+        lines[50] = lines[50].replace("e", "q", 1)
+        path.write_text("\n".join(lines))
+    return path
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return model_bench.characterisation_plan()
+
+
+@pytest.fixture(scope="module")
+def measured(plan, tmp_path_factory):
+    path = synthetic(tmp_path_factory.mktemp("levels") / "model_levels.dat", plan, warm_up_error=5e-3)
+    return model_bench.characterise(path, plan)
+
+
+def test_every_channel_sees_every_level(plan):
+    used = [levels for kind, levels in zip(plan.kinds, plan.levels) if kind != "warm-up"]
+    for channel in range(3):
+        assert sorted(levels[channel] for levels in used) == sorted(model_bench.LEVELS)
+
+
+def test_error_fit_recovers_the_polynomial(measured):
+    _, errors, _, _ = measured
+    for channel in range(3):
+        assert errors[channel][:4] == pytest.approx(ERRORS[channel], abs=1e-7)
+        assert errors[channel][4] < 1e-8
+
+
+def test_warm_up_frame_is_read_but_not_fitted(measured, plan):
+    readings, errors, _, _ = measured
+    warm = [held - source for frame, _, source, held in readings if plan.kinds[frame] == "warm-up"]
+    assert len(warm) == 3 and min(warm) > 4e-3
+    assert errors[0][0] == pytest.approx(ERRORS[0][0], abs=1e-9)
+
+
+def test_sampled_error_has_its_sign(measured, plan):
+    readings, _, _, _ = measured
+    for frame, channel, source, held in readings:
+        if plan.kinds[frame] != "warm-up":
+            assert held - source == pytest.approx(error(channel, source), abs=1e-8)
+
+
+def test_droop_rate_and_slope(measured):
+    _, _, droops, _ = measured
+    for channel in range(3):
+        assert droops[channel][0] == pytest.approx(DROOP[channel], rel=1e-3)
+        assert droops[channel][1] == pytest.approx(DROOP_SLOPE, rel=1e-3)
+
+
+def test_droop_keeps_each_channels_rate():
+    rates = {0: (-0.6, 5e-3), 1: (0.0, -1e-3), 2: (0.6, 1e-3)}
+    found = model_bench.droop_fit(rates)
+    for channel, (held, rate) in rates.items():
+        assert found[channel][0] + found[channel][1] * held == pytest.approx(rate)
+    assert found[0][1] == pytest.approx(-4e-3 / 1.2)
+
+
+def test_residue_of_each_phase(measured):
+    _, _, _, table = measured
+    for channel in range(3):
+        assert table[channel] == pytest.approx(RESIDUE[channel], abs=1e-9)
+
+
+def test_static_mux_error_is_part_of_the_residue(tmp_path, plan):
+    path = synthetic(tmp_path / "model_levels.dat", plan, mux_error=-20e-6)
+    _, _, _, table = model_bench.characterise(path, plan)
+    for channel in range(3):
+        assert table[channel] == pytest.approx([(1 + value) * (1 - 20e-6) - 1 for value in RESIDUE[channel]], abs=1e-9)
+
+
+@pytest.mark.parametrize("kind", ["missing", "garbled", "column"])
+def test_bad_waveforms_fail(tmp_path, plan, kind):
+    path = tmp_path / "model_levels.dat"
+    if kind != "missing":
+        synthetic(path, plan, garble=kind == "garbled", drop="vmn" if kind == "column" else None)
+    with pytest.raises(waves.WaveError):
+        model_bench.characterise(path, plan)
+
+
+def test_too_few_levels_fail(tmp_path, plan):
+    few = model_bench.Plan(plan.kinds, [(0.3, -0.3, 0.6)] * len(plan.levels), plan.timeline, plan.clocked, plan.end)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.characterise(synthetic(tmp_path / "model_levels.dat", few), few)
+
+
+def test_comparison_reads_each_slot(tmp_path):
+    check = model_bench.agreement_plan()
+    found = model_bench.compare(synthetic(tmp_path / "model_agreement.dat", check), check)
+    assert sorted(found) == [(frame, channel) for frame in range(2) for channel in range(3)]
+    for (frame, channel), value in found.items():
+        assert value == pytest.approx(error(channel, check.levels[frame][channel]), abs=1e-9)
+
+
+def test_comparison_levels_are_new():
+    assert not {level for levels in model_bench.AGREEMENT_LEVELS for level in levels} & set(model_bench.LEVELS)
+
+
+def test_modulator_clocks_only_in_the_residue_slots(plan):
+    one, two = model_bench.modulator_steps(plan)
+    rises = [time for time, level in one if level]
+    assert len(rises) == 3 * (phases.RESET_CLOCKS + model_bench.RESIDUE_PHASES)
+    frame = plan.kinds.index("residue")
+    first, last = plan.clock(frame, model_bench.TEST.slot_start(0))[0], plan.clock(frame + 1, 0)[0]
+    assert all(first < time < last for time in rises)
+    text = model_bench.phases_text(plan, "test")
+    assert "vphi2 phi2 0 pwl(\n+ 0 {vdd}" in text
+
+
+def test_inputs_step_at_each_frame(plan):
+    text = model_bench.inputs_text(plan)
+    words = [word for word in text.split("vsp0 sp0 0 pwl(")[1].split(")")[0].split() if word != "+"]
+    times, values = [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+    expected = [plan.levels[0][0]] + [level for frame in range(1, len(plan.levels)) for level in (plan.levels[frame - 1][0], plan.levels[frame][0])]
+    assert values == pytest.approx([0.9 + level / 2 for level in expected])
+    assert times[1::2] == pytest.approx([plan.clock(frame, 0)[0] + model_bench.STEP_DELAY for frame in range(1, len(plan.levels))])
+
+
+def test_noise_lines():
+    log = "\n".join([f"noise sample {channel} {40e-6 + channel * 1e-6}" for channel in range(3)]
+                    + [f"noise hold {channel} {130e-6}" for channel in range(3)] + ["noise sample 0 done"])
+    found = model_bench.noise_figures(log.replace("noise sample 0 done", ""))
+    assert found[("sample", 2)] == pytest.approx(42e-6)
+    assert found[("hold", 1)] == pytest.approx(130e-6)
+
+
+@pytest.mark.parametrize("log", ["noise sample 0 4e-5\nnoise sample 1 4e-5\nnoise hold 0 1e-4",
+                                 "\n".join(f"noise {kind} {channel} 0" for kind in ("sample", "hold") for channel in range(3)),
+                                 "\n".join(f"noise {kind} {channel} x" for kind in ("sample", "hold") for channel in range(3)),
+                                 "\n".join(f"noise {kind} one 4e-5" for kind in ("sample", "hold"))])
+def test_noise_lines_missing_or_garbled_fail(log):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_figures(log)
+
+
+def test_parameter_file_holds_every_channel():
+    errors = {channel: (*ERRORS[channel], 0.0) for channel in range(3)}
+    droops = {channel: (DROOP[channel], DROOP_SLOPE) for channel in range(3)}
+    noise = {(kind, channel): 1e-4 for kind in ("sample", "hold") for channel in range(3)}
+    static, full = model_bench.parameter_lines(errors, droops, RESIDUE, noise)
+    assert "sample_noise" not in static and "residue" not in static
+    names = [line.split()[0] for line in full.strip().split("\n")]
+    assert names.count("offset") == 3 and names.count("residue2") == len(RESIDUE[2])
+    assert f"conversion_noise 1 {1e-4 / 768 ** 0.5:.9e}" in full
+    assert f"gain_error 0 {-250e-6:.9e}" in full
+
+
+def test_failed_commands_fail(tmp_path):
+    runner = model_bench.Runner(tmp_path)
+    runner("quiet", [sys.executable, "-c", "print('fine')"], "quiet.log")
+    assert runner.cpu[0][0] == "quiet"
+    with pytest.raises(model_bench.BenchError):
+        runner("exit", [sys.executable, "-c", "raise SystemExit(3)"], "exit.log")
+    with pytest.raises(model_bench.BenchError):
+        runner("error", [sys.executable, "-c", "print('Error: no such vector')"], "error.log")
+
+
+def test_bench_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main() == 1
