@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout model logic flow frame test pytest signoff phases ron crossings slots clean
+.PHONY: all layout model logic flow datasheet frame test pytest signoff phases ron crossings slots clean
 
 all: build/gotsam_sequencer.vvp build/layout/gotsam_channel.gds
 
@@ -37,6 +37,17 @@ logic:
 flow:
 	flow/run.sh
 	$(PYTHON_EXE) scripts/plot_layout.py build/flow/results/sky130hd/gotsam_sequencer/base/6_final.gds doc/sequencer_layout.png 600
+
+# DATASHEET CURVES FROM THE RUNS OF MAKE TEST
+RUNS ?= build/signoff/gotsam/spec
+
+datasheet: build/layout/gotsam_channel.gds
+	$(PYTHON) scripts/plot_frame.py $(RUNS)/frame/tt_fullscale_1_rate_0 doc/frame_tt.png
+	$(PYTHON) scripts/plot_settling.py doc/settling.png $(RUNS)/settling/tt_rate_0 $(RUNS)/settling/ss_cold_rate_1 $(RUNS)/settling/ff_hot_rate_1
+	$(PYTHON) scripts/plot_sample_error.py doc/sample_error.png $(RUNS)/model/tt $(RUNS)/model/ss_cold $(RUNS)/model/ff_hot
+	$(PYTHON) scripts/plot_spectrum.py $(RUNS)/model/tt/conversions.txt doc/model_spectrum.png --channel 0
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/gotsam_channel.gds doc/channel_layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py $(RUNS)/flow/tt/flow/results/sky130hd/gotsam_sequencer/base/6_final.gds doc/sequencer_layout.png 600
 
 # GENERATED BENCH PHASES
 PHASES := benches/settling_phases.sp benches/sample_error_phases.sp benches/droop_phases.sp benches/channel_phases.sp

@@ -48,22 +48,24 @@ xload vdd 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
 
 * BENCH-ONLY DC PATHS
 * In hold X and CMC connect only to capacitors and gates, so each output reaches its X through
-* 1 GOhm and its held value, and each CMC is servoed through 1 GOhm to the level that puts the
-* output common mode on the input common mode, sensed through a 1 MOhm, 1 F filter. Their noise
-* lies below 1 kHz, where the integration starts. In sample S3 closes the loop and the paths
-* carry under 1 nA.
+* 100 GOhm and its held value, and each CMC is servoed through 100 GOhm to the level that puts
+* the output common mode on the input common mode, sensed through a 1 MOhm, 1 F filter. The
+* paths' noise reaches above 1 kHz, where the integration starts: at tt, 1 GOhm paths raised the
+* density on VM at 1 kHz from 165 to 187 nV/rtHz, and 100 GOhm paths add under 0.1%. The servo
+* gain of 3000 keeps the output common mode within 1 mV through them. At 105 C the leakage at X
+* lifts its common mode by about 30 mV. In sample S3 closes the loop and the paths carry under 1 nA.
 vheldp0 heldp0 xdut.outp0 -0.3
 vheldn0 heldn0 xdut.outn0 0.3
 vheldp1 heldp1 xdut.outp1 0
 vheldn1 heldn1 xdut.outn1 0
 vheldp2 heldp2 xdut.outp2 0.3
 vheldn2 heldn2 xdut.outn2 -0.3
-rdcp0 heldp0 xdut.xchannel0.xp 1G
-rdcn0 heldn0 xdut.xchannel0.xn 1G
-rdcp1 heldp1 xdut.xchannel1.xp 1G
-rdcn1 heldn1 xdut.xchannel1.xn 1G
-rdcp2 heldp2 xdut.xchannel2.xp 1G
-rdcn2 heldn2 xdut.xchannel2.xn 1G
+rdcp0 heldp0 xdut.xchannel0.xp 100G
+rdcn0 heldn0 xdut.xchannel0.xn 100G
+rdcp1 heldp1 xdut.xchannel1.xp 100G
+rdcn1 heldn1 xdut.xchannel1.xn 100G
+rdcp2 heldp2 xdut.xchannel2.xp 100G
+rdcn2 heldn2 xdut.xchannel2.xn 100G
 bsense0 ocm0 0 v = 0.5*(v(xdut.outp0) + v(xdut.outn0)) - 0.5*(v(inp0) + v(inn0))
 bsense1 ocm1 0 v = 0.5*(v(xdut.outp1) + v(xdut.outn1)) - 0.5*(v(inp1) + v(inn1))
 bsense2 ocm2 0 v = 0.5*(v(xdut.outp2) + v(xdut.outn2)) - 0.5*(v(inp2) + v(inn2))
@@ -73,12 +75,12 @@ rsense2 ocm2 ocmf2 1meg
 csense0 ocmf0 0 1
 csense1 ocmf1 0 1
 csense2 ocmf2 0 1
-bservo0 servo0 0 v = v(xdut.xchannel0.vbn) + 30*v(ocmf0)
-bservo1 servo1 0 v = v(xdut.xchannel1.vbn) + 30*v(ocmf1)
-bservo2 servo2 0 v = v(xdut.xchannel2.vbn) + 30*v(ocmf2)
-rservo0 servo0 xdut.xchannel0.cmc 1G
-rservo1 servo1 xdut.xchannel1.cmc 1G
-rservo2 servo2 xdut.xchannel2.cmc 1G
+bservo0 servo0 0 v = v(xdut.xchannel0.vbn) + 3000*v(ocmf0)
+bservo1 servo1 0 v = v(xdut.xchannel1.vbn) + 3000*v(ocmf1)
+bservo2 servo2 0 v = v(xdut.xchannel2.vbn) + 3000*v(ocmf2)
+rservo0 servo0 xdut.xchannel0.cmc 100G
+rservo1 servo1 xdut.xchannel1.cmc 100G
+rservo2 servo2 xdut.xchannel2.cmc 100G
 
 * VOLTAGE ACROSS EACH HOLD PAIR
 * The charge that the opening of S3 freezes is set by the voltage across the hold capacitors.
@@ -87,6 +89,9 @@ bpair1 pair1 0 v = v(xdut.xchannel1.xp) - v(xdut.xchannel1.bp) - v(xdut.xchannel
 bpair2 pair2 0 v = v(xdut.xchannel2.xp) - v(xdut.xchannel2.bp) - v(xdut.xchannel2.xn) + v(xdut.xchannel2.bn)
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * SAMPLE
 op
 foreach channel 0 1 2
@@ -118,9 +123,14 @@ foreach channel 0 1 2
   if abs(ocm) > 0.01
     echo "Error: channel $channel output common mode is $&ocm V from the input common mode"
   end
-  noise v(vmp, vmn) vsp$channel dec 10 1k 10G
+  * The sweep stops at 1 GHz because at ss_cold the density above 2 GHz comes out as NaN. The
+  * mean of a conversion removes such broadband noise, so at tt the part above 1 GHz adds under
+  * 2% to the noise of a conversion, though 3 to 7% to the figure at each phase.
+  noise v(vmp, vmn) vsp$channel dec 20 1k 1G
   let total = onoise_total
   echo "noise hold $channel $&total"
+  setplot noise1
+  wrdata model_noise_hold{$channel}.dat onoise_spectrum
   destroy all
 end
 quit

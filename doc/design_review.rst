@@ -6,7 +6,8 @@ files, with concrete cases worked by hand. A second reading of the plan and the 
 added two cases (D7 and D8). The first whole circuit added D9 and D10, and a review of the plan's
 revision after that circuit added D11 to D15. D16 came from the settling runs of that revision,
 and a fresh review of the changes that followed it (the mux T-switches, the wake-up and the new
-benches) added D17 to D21. Each case below failed on the plan as first written. The table gives
+benches) added D17 to D21. The reset test of the logic added D22, and a fresh review of the
+model, the logic and the flow added D23 to D28. Each case below failed on the plan as first written. The table gives
 the fix that the design carries and the bench or run that shows it closed. Where that run has not
 been made yet, the table says so and the item stands in ``signoff/pending``.
 
@@ -214,3 +215,58 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
      - The ramp is 0.05 V/us, which still resolves 0.01 ns. The stretch row stays without
        mismatch samples, which is written down in the README.
      - Bench ``skew``.
+   * - D22
+     - With RST_N low from power-up, HALF was unknown for the first clock, because neither the
+       RATE synchronizer nor the register behind it had a reset, and the first edge loaded the
+       unknown synchronizer into HALF.
+     - low
+     - The synchronizers and the mode registers are cleared by RST_N and load from the pins in the
+       two clocks of the reset synchronizer (the note *Mode registers after power-up*).
+     - Row ``logic_reset`` (reset test); row ``logic_bench`` for the first frame's length.
+   * - D23
+     - The model's static fit took each channel's five levels from three kinds of frame (hold only,
+       after four modulator phases, and the droop frame). At ff_hot channel 0's +0.6 V point read
+       -0.2119 mV after the modulator phases against -0.183 mV in hold-only frames, which the fit
+       turned into a curvature of -45 ppm/V and an agreement of 0.0129 mV.
+     - low
+     - Every level of every channel is read in five like hold-only frames, and the residue and
+       droop frames stay out of the fit. Channel 0's curvature at ff_hot is now +0.7 ppm/V.
+     - Rows ``model_agreement`` and ``sndr``; tests of the fit in ``tests/test_model_bench.py``.
+   * - D24
+     - The noise in hold was divided by the square root of 768 as if each modulator phase drew
+       it afresh, but the part below about 16 kHz is not averaged by a 768-clock mean. At tt the
+       mean then carries about 9 uV where the model used 4.6 uV. The bench-only 1 GOhm DC paths
+       of the noise deck also added noise at 1 kHz (187 against 165 nV/rtHz).
+     - low
+     - The noise deck writes each channel's hold spectrum, and the bench weights it with the
+       averaging filter of the conversion mean before integrating. The deck's DC paths are
+       100 GOhm with a servo gain of 3000, which keeps the output common mode within 0.5 mV.
+     - Row ``sndr``; tests of the weighting in ``tests/test_model_bench.py``.
+   * - D25
+     - The comparison with the transistors judged the first frame after power-up, which the
+       characterisation throws away, and all three channels read 1.7 uV off there.
+     - low
+     - The comparison run starts with a warm-up frame and judges the two frames after it.
+     - Row ``model_agreement``.
+   * - D26
+     - The model takes the settling residue of the first four conversion phases and holds the last
+       of them for the rest of the conversion, so the slow drift over a full conversion (0.032 mV
+       over a 776-clock slot at ff_hot and rate 0) is not in the model, and no figure compares a
+       conversion mean with the transistors.
+     - low
+     - Not fixed. Clocking the modulator through whole conversions in ngspice would cost more CPU
+       time than CI has. The bench prints what the model leaves out, and the drift stays in the
+       record of the full-slot runs.
+     - ``make slots`` (the note *Sign-off runs*); the model bench's printout.
+   * - D27
+     - A comment in the flow's constraints said that RST_N clears only the reset synchronizer,
+       which was no longer true after D22.
+     - low
+     - The comment was corrected and the flow was run again.
+     - ``make flow``; rows ``flow_setup``, ``flow_hold`` and ``flow_routing``.
+   * - D28
+     - The model bench labelled its transistor figures as extracted while the bias block and the
+       mux are netlists.
+     - low
+     - The printout names the extracted channels with the bias block and the mux as netlists.
+     - The model bench's printout.

@@ -317,3 +317,41 @@ minutes, three frames then, two now), and the sample_error runs 2.6 times. The f
 the 54 sample_error runs hold 61 % of the CPU time; their largest time step (1 ns and 2 ns)
 and the number of mismatch runs are where a shorter CI would start, each checked against the
 figures of this run before it is kept.
+
+Wider time steps in the frame and settling benches
+--------------------------------------------------
+
+To shorten CI, the largest time step of the frame and settling benches was raised from 1 ns to
+4 ns in copies of the two decks, and each was run once with ``signoff sim`` on 2026-12-24 at its
+worst case of the CI run above, with three extracted channels. The sample_error deck was run
+once with its largest step raised from 2 ns to 8 ns. The machine was running other simulations
+at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and case
+     - CI run, largest step as committed
+     - Wider step
+   * - frame, ff_hot, full scale, rate 1
+     - 0.3317 mV, 946 s
+     - 0.3199 mV, 983 s (4 ns)
+   * - settling, ss_cold, rate 1
+     - 0.1179 mV, 894 s
+     - 0.1029 mV, 733 s (4 ns)
+   * - sample_error, ff_hot, rate 1
+     - 0.2676 mV, 98 s
+     - 0.2674 mV, 96 s (8 ns)
+
+The frame and sample_error runs took as long as before, and the settling run a fifth less,
+while its figure moved by 15 uV. The time step of these runs is set by the edges of the
+clock, the modulator phases and the sequencer's outputs, after each of which ngspice restarts
+from a small step, and not by the largest step. The wider steps were not kept.
+
+A run's cost follows the number of transistors. Magic writes one device for each finger, so
+each extracted channel holds 237 transistors against about 80 in the schematic, and a frame
+run takes about 2 s for each modulator clock. A CI within 45 minutes would need about 360
+CPU-minutes, while the benches of the locked rows, their mismatch samples and the project's
+own droop rows take about 520. We therefore keep ``ci_time`` in ``signoff/pending`` with its
+figure. The attempts so far are ending the frame bench after its judged frame, running the two
+configurations side by side, and the wider steps above.

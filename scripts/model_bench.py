@@ -34,6 +34,7 @@ DROOP_READ = 400e-9
 STEP_DELAY = 10e-9  # input steps follow the first edge of a frame
 STEP_RAMP = 20e-9
 NOISE_FROM = 1e3  # Hz, below which correlated double sampling removes the OTA's noise
+DRIFT_RECORDED = 0.032e-3  # V over a 776-clock slot at ff_hot and rate 0, run outside CI
 
 # COMPARISON WITH THE TRANSISTORS
 AGREEMENT_LEVELS = ((0.45, -0.15, -0.54), (-0.45, 0.54, 0.15))
@@ -83,11 +84,11 @@ def residue_clocks(frame):
 
 
 def characterisation_plan():
-    """A warm-up frame, three short frames read in hold, a test-length frame with the modulator clocked
-    in the first clocks of each slot, and a frame that holds with the clock stopped for the droop."""
-    kinds = ["warm-up", "static", "static", "static", "residue", "droop"]
-    sets = [0, 1, 2, 3, 4, 0]
-    frames = [SHORT, SHORT, SHORT, SHORT, TEST, DROOP]
+    """A warm-up frame, five short frames read in hold for the fit, a test-length frame with the modulator
+    clocked in the first clocks of each slot, and a frame that holds with the clock stopped for the droop."""
+    kinds = ["warm-up", *["static"] * len(LEVELS), "residue", "droop"]
+    sets = [len(LEVELS) - 1, *range(len(LEVELS)), len(LEVELS) - 1, 0]
+    frames = [SHORT, *[SHORT] * len(LEVELS), TEST, DROOP]
     residue = kinds.index("residue")
     stops, clocked = {}, set()
     for channel, clocks in residue_clocks(TEST).items():
@@ -100,9 +101,10 @@ def characterisation_plan():
 
 
 def agreement_plan():
-    """Two test-length frames with the modulator not clocked, as the sample_error bench runs them."""
-    timeline = phases.Timeline([TEST, TEST])
-    return Plan(["static", "static"], list(AGREEMENT_LEVELS), timeline, set(), timeline.end)
+    """A warm-up frame and two judged test-length frames with the modulator not clocked, as the sample_error
+    bench runs them."""
+    timeline = phases.Timeline([TEST, TEST, TEST])
+    return Plan(["warm-up", "static", "static"], [AGREEMENT_LEVELS[-1], *AGREEMENT_LEVELS], timeline, set(), timeline.end)
 
 
 # DECK FILES
@@ -185,7 +187,7 @@ def static_readings(data, plan):
             if kind in ("warm-up", "static") and plan.timeline.frames[frame].hold_only:
                 stop = plan.frame_end(frame)
                 start = stop - READ
-            elif kind in ("static", "residue"):
+            elif kind in ("warm-up", "static", "residue"):
                 last = plan.timeline.frames[frame].slot_start(channel) + plan.timeline.frames[frame].slot_clocks - 1
                 edge, high = plan.clock(frame, last)
                 stop = edge + high
@@ -287,6 +289,48 @@ def noise_figures(log):
     return found
 
 
+def conversion_weight(frequency, clocks=CONVERSION_CLOCKS, period=phases.CLOCK_PERIOD):
+    """Power gain of the mean of one sample a clock over a conversion."""
+    angle = numpy.pi * numpy.asarray(frequency, dtype=float) * period
+    below = clocks * numpy.sin(angle)
+    gain = numpy.ones_like(angle)
+    away = numpy.abs(below) > 1e-9
+    gain[away] = numpy.sin(clocks * angle[away]) / below[away]
+    return gain ** 2
+
+
+def conversion_noise(frequency, density, clocks=CONVERSION_CLOCKS, period=phases.CLOCK_PERIOD):
+    """V rms in the mean of one conversion, from the hold noise density in V/rtHz.
+
+    The density is interpolated on logarithmic scales onto a linear grid that resolves the
+    weighting's lobes and keeps the spectrum's own points, and the grid is taken in blocks to
+    bound the memory."""
+    frequency, density = numpy.asarray(frequency, dtype=float), numpy.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise BenchError("the hold noise spectrum holds fewer than two points")
+    if not numpy.all(numpy.isfinite(density)) or numpy.any(density <= 0) or numpy.any(frequency <= 0):
+        raise BenchError("the hold noise spectrum holds a density or frequency that is not positive")
+    if numpy.any(numpy.diff(frequency) <= 0):
+        raise BenchError("the hold noise spectrum's frequencies do not rise")
+    step = 1 / (32 * clocks * period)  # a 32nd of the first null
+    log_frequency, log_power = numpy.log(frequency), 2 * numpy.log(density)
+    edges = numpy.arange(frequency[0], frequency[-1], step * 1_000_000)
+    total = 0.0
+    for start in edges:
+        stop = min(start + step * 1_000_000, frequency[-1])
+        inside = frequency[(frequency > start) & (frequency < stop)]
+        grid = numpy.union1d(numpy.append(numpy.arange(start, stop, step), stop), inside)
+        power = numpy.exp(numpy.interp(numpy.log(grid), log_frequency, log_power))
+        total += float(numpy.trapezoid(power * conversion_weight(grid, clocks, period), grid))
+    return math.sqrt(total)
+
+
+def hold_spectrum(path):
+    """(frequency, V/rtHz) of one channel's hold noise, as the noise deck writes it."""
+    data = waves.read(path, ["onoise_spectrum"], scale="frequency")
+    return data["frequency"], data["onoise_spectrum"]
+
+
 def parameter_lines(errors, droops, table, noise):
     lines = []
     for channel in range(CHANNELS):
@@ -297,7 +341,7 @@ def parameter_lines(errors, droops, table, noise):
     static = list(lines)
     for channel in range(CHANNELS):
         lines += [f"sample_noise {channel} {noise[('sample', channel)]:.9e}",
-                  f"conversion_noise {channel} {noise[('hold', channel)] / math.sqrt(CONVERSION_CLOCKS):.9e}"]
+                  f"conversion_noise {channel} {noise[('conversion', channel)]:.9e}"]
         lines += [f"residue{channel} {phase} {value:.9e}" for phase, value in enumerate(table[channel])]
     return "\n".join(static) + "\n", "\n".join(lines) + "\n"
 
@@ -314,15 +358,16 @@ def characterise(path, plan):
     data = waves.read(path, [f"xdut.out{side}{channel}" for side in "pn" for channel in range(CHANNELS)]
                       + [f"s{side}{channel}" for side in "pn" for channel in range(CHANNELS)] + ["vmp", "vmn"])
     readings = static_readings(data, plan)
-    errors = fit_errors([reading for reading in readings if plan.kinds[reading[0]] != "warm-up"])
+    errors = fit_errors([reading for reading in readings if plan.kinds[reading[0]] == "static"])
     return readings, errors, droop_fit(droop_rates(data, plan)), residue_fit(residues(data, plan))
 
 
 def compare(path, plan):
-    """{(frame, channel): sampled-value error} of the comparison run."""
+    """{(frame, channel): sampled-value error} of each judged frame of the comparison run."""
     data = waves.read(path, [f"xdut.out{side}{channel}" for side in "pn" for channel in range(CHANNELS)]
                       + [f"s{side}{channel}" for side in "pn" for channel in range(CHANNELS)])
-    return {(frame, channel): held - source for frame, channel, source, held in static_readings(data, plan)}
+    return {(frame, channel): held - source for frame, channel, source, held in static_readings(data, plan)
+            if plan.kinds[frame] == "static"}
 
 
 # RUNS
@@ -380,20 +425,26 @@ def run(folder, temperature, seed):
               f"residue per volt of the conversion phases {', '.join(f'{value * 1e6:+.1f}' for value in table[channel])} ppm")
 
     print(f"The settling residue comes from the first {RESIDUE_PHASES} conversion phases of each slot of one test-length "
-          f"frame, each channel at one level, against the channel's output with the clock stopped; later phases keep the "
-          f"last value, so the slow drift over a full {CONVERSION_CLOCKS}-clock conversion and any residue that is not in "
-          f"proportion to the held value are left out.")
+          f"frame, each channel at one level, against the channel's output with the clock stopped. The model holds the "
+          f"residue of the last characterised phase for the rest of the conversion. It leaves out the slow drift over a "
+          f"full conversion, recorded outside CI at {DRIFT_RECORDED * 1e3:.3f} mV over a 776-clock slot at ff_hot and "
+          f"rate 0, and any residue that is not in proportion to the held value.")
 
     # noise
     noise = noise_figures(runner.spice("noise", "model_noise.sp"))
+    for channel in range(CHANNELS):
+        frequency, density = hold_spectrum(folder / f"model_noise_hold{channel}.dat")
+        noise[("conversion", channel)] = conversion_noise(frequency, density)
     thermal = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / HOLD_CAPACITANCE)
     sampled = ", ".join(f"{noise['sample', channel] * 1e6:.1f}" for channel in range(CHANNELS))
     held = ", ".join(f"{noise['hold', channel] * 1e6:.1f}" for channel in range(CHANNELS))
+    averaged = ", ".join(f"{noise['conversion', channel] * 1e6:.2f}" for channel in range(CHANNELS))
     print(f"The noise is an estimate, not a simulation: ngspice's devices are silent in transient, so .noise of each "
-          f"channel in sample (across the hold pair) and in hold (on VM), integrated from {NOISE_FROM / 1e3:.0f} kHz to "
-          f"10 GHz at {temperature:.0f} C, sets the noise that the model draws from fixed seeds. In sample it gives "
-          f"{sampled} uV rms against {thermal * 1e6:.1f} uV of kT/C for 2 x 10 pF, and in hold {held} uV rms at each "
-          f"modulator phase, which the mean of a {CONVERSION_CLOCKS}-clock conversion reduces as uncorrelated samples.")
+          f"channel in sample (across the hold pair, to 10 GHz) and in hold (on VM, to {frequency[-1] / 1e9:.0f} GHz), "
+          f"integrated from {NOISE_FROM / 1e3:.0f} kHz at {temperature:.0f} C, sets the noise that the model draws from "
+          f"fixed seeds. In sample it gives {sampled} uV rms against {thermal * 1e6:.1f} uV of kT/C for 2 x 10 pF, and in hold {held} uV rms at each "
+          f"modulator phase. The hold spectrum weighted by the mean of {CONVERSION_CLOCKS} samples, one at the end of "
+          f"each modulator phase, leaves {averaged} uV rms in a conversion.")
 
     # model
     static, full = parameter_lines(errors, droops, table, noise)
@@ -421,7 +472,8 @@ def run(folder, temperature, seed):
     for channel, figure in enumerate(figures):
         print(f"channel {channel}: SNDR of the model {figure:.2f} dB over {FRAMES} conversions of 50 Hz at -1 dBFS")
     for (frame, channel), error in sorted(measured.items()):
-        print(f"channel {channel} at {check.levels[frame][channel]:+.2f} V, sampled-value error: extracted transistors "
+        print(f"channel {channel} at {check.levels[frame][channel]:+.2f} V, sampled-value error: transistors, extracted "
+              f"channels with schematic bias and mux "
               f"{error * 1e3:+.4f} mV, model {predicted[(frame, channel)] * 1e3:+.4f} mV")
     for name, seconds in runner.cpu:
         print(f"{name}: {seconds:.1f} s of CPU")

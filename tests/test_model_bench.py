@@ -12,6 +12,7 @@ from waveforms import write
 ERRORS = {0: (0.1e-3, -250e-6, 20e-6, -40e-6), 1: (-0.2e-3, -200e-6, -10e-6, 30e-6), 2: (0.05e-3, 100e-6, 0.0, -60e-6)}
 DROOP = {0: 2e-3, 1: 2e-3, 2: 2e-3}  # V/s at zero input
 DROOP_SLOPE = -5e-3  # V/s per V
+OTHER_FRAMES = {"warm-up": 5e-3, "residue": -30e-6, "droop": 20e-6}  # extra error of frames that the fit leaves out
 RESIDUE = {0: [-5e-6, 1e-6, 0.5e-6, 0.2e-6], 1: [8e-6, -2e-6, -1e-6, 0], 2: [3e-6, 2e-6, 1e-6, 1e-6]}
 
 
@@ -20,8 +21,10 @@ def error(channel, level):
     return offset + gain * level + curvature * level ** 2 + cubic * level ** 3
 
 
-def synthetic(path, plan, warm_up_error=0.0, drop=None, garble=False, mux_error=0.0):
-    """Waveforms of a run of the plan: held values from ERRORS, droop from DROOP, and VM with RESIDUE and a static mux error."""
+def synthetic(path, plan, extra=None, drop=None, garble=False, mux_error=0.0):
+    """Waveforms of a run of the plan: held values from ERRORS plus an extra error for some kinds of frame, droop from
+    DROOP, and VM with RESIDUE and a static mux error."""
+    extra = extra or {}
     marks = []
     residue_frame = plan.kinds.index("residue") if "residue" in plan.kinds else None
     if residue_frame is not None:
@@ -45,7 +48,7 @@ def synthetic(path, plan, warm_up_error=0.0, drop=None, garble=False, mux_error=
         for frame, levels in enumerate(plan.levels):
             inside = (time >= starts[frame]) & (time < starts[frame + 1])
             level = levels[channel]
-            held = level + error(channel, level) + (warm_up_error if plan.kinds[frame] == "warm-up" else 0.0)
+            held = level + error(channel, level) + extra.get(plan.kinds[frame], 0.0)
             output[inside] = held
             source[inside] = level
             if plan.kinds[frame] == "droop":
@@ -56,7 +59,7 @@ def synthetic(path, plan, warm_up_error=0.0, drop=None, garble=False, mux_error=
     vm = numpy.zeros_like(time)
     for instant, channel, phase in marks:
         level = plan.levels[residue_frame][channel]
-        reference = level + error(channel, level)
+        reference = level + error(channel, level) + extra.get("residue", 0.0)
         value = reference if phase is None else reference * (1 + RESIDUE[channel][phase])
         vm[numpy.abs(time - instant) <= 0.21e-9] = value * (1 + mux_error)
     columns["vmp"], columns["vmn"] = 0.9 + vm / 2, 0.9 - vm / 2
@@ -77,14 +80,16 @@ def plan():
 
 @pytest.fixture(scope="module")
 def measured(plan, tmp_path_factory):
-    path = synthetic(tmp_path_factory.mktemp("levels") / "model_levels.dat", plan, warm_up_error=5e-3)
+    path = synthetic(tmp_path_factory.mktemp("levels") / "model_levels.dat", plan, extra=OTHER_FRAMES)
     return model_bench.characterise(path, plan)
 
 
-def test_every_channel_sees_every_level(plan):
-    used = [levels for kind, levels in zip(plan.kinds, plan.levels) if kind != "warm-up"]
+def test_every_channel_sees_every_level_in_like_frames(plan):
+    used = [levels for kind, levels in zip(plan.kinds, plan.levels) if kind == "static"]
     for channel in range(3):
         assert sorted(levels[channel] for levels in used) == sorted(model_bench.LEVELS)
+    assert {plan.timeline.frames[frame] for frame, kind in enumerate(plan.kinds) if kind == "static"} == {model_bench.SHORT}
+    assert plan.levels[0] != plan.levels[1]
 
 
 def test_error_fit_recovers_the_polynomial(measured):
@@ -94,17 +99,21 @@ def test_error_fit_recovers_the_polynomial(measured):
         assert errors[channel][4] < 1e-8
 
 
-def test_warm_up_frame_is_read_but_not_fitted(measured, plan):
+@pytest.mark.parametrize("kind", ["warm-up", "residue", "droop"])
+def test_other_frames_are_read_but_not_fitted(measured, plan, kind):
     readings, errors, _, _ = measured
-    warm = [held - source for frame, _, source, held in readings if plan.kinds[frame] == "warm-up"]
-    assert len(warm) == 3 and min(warm) > 4e-3
-    assert errors[0][0] == pytest.approx(ERRORS[0][0], abs=1e-9)
+    found = [held - source - error(channel, source) for frame, channel, source, held in readings if plan.kinds[frame] == kind]
+    assert len(found) == 3
+    assert found == pytest.approx([OTHER_FRAMES[kind]] * 3, abs=1e-6 if kind == "droop" else 1e-8)
+    for channel in range(3):
+        assert errors[channel][0] == pytest.approx(ERRORS[channel][0], abs=1e-9)
+        assert errors[channel][2] == pytest.approx(ERRORS[channel][2], abs=1e-8)
 
 
 def test_sampled_error_has_its_sign(measured, plan):
     readings, _, _, _ = measured
     for frame, channel, source, held in readings:
-        if plan.kinds[frame] != "warm-up":
+        if plan.kinds[frame] == "static":
             assert held - source == pytest.approx(error(channel, source), abs=1e-8)
 
 
@@ -151,10 +160,12 @@ def test_too_few_levels_fail(tmp_path, plan):
         model_bench.characterise(synthetic(tmp_path / "model_levels.dat", few), few)
 
 
-def test_comparison_reads_each_slot(tmp_path):
+def test_comparison_judges_each_slot_after_a_warm_up(tmp_path):
     check = model_bench.agreement_plan()
-    found = model_bench.compare(synthetic(tmp_path / "model_agreement.dat", check), check)
-    assert sorted(found) == [(frame, channel) for frame in range(2) for channel in range(3)]
+    assert check.kinds == ["warm-up", "static", "static"]
+    assert check.levels[1:] == list(model_bench.AGREEMENT_LEVELS) and check.levels[0] != check.levels[1]
+    found = model_bench.compare(synthetic(tmp_path / "model_agreement.dat", check, extra={"warm-up": 5e-3}), check)
+    assert sorted(found) == [(frame, channel) for frame in (1, 2) for channel in range(3)]
     for (frame, channel), value in found.items():
         assert value == pytest.approx(error(channel, check.levels[frame][channel]), abs=1e-9)
 
@@ -204,11 +215,12 @@ def test_parameter_file_holds_every_channel():
     errors = {channel: (*ERRORS[channel], 0.0) for channel in range(3)}
     droops = {channel: (DROOP[channel], DROOP_SLOPE) for channel in range(3)}
     noise = {(kind, channel): 1e-4 for kind in ("sample", "hold") for channel in range(3)}
+    noise.update({("conversion", channel): 8e-6 + channel * 1e-6 for channel in range(3)})
     static, full = model_bench.parameter_lines(errors, droops, RESIDUE, noise)
     assert "sample_noise" not in static and "residue" not in static
     names = [line.split()[0] for line in full.strip().split("\n")]
     assert names.count("offset") == 3 and names.count("residue2") == len(RESIDUE[2])
-    assert f"conversion_noise 1 {1e-4 / 768 ** 0.5:.9e}" in full
+    assert f"conversion_noise 1 {9e-6:.9e}" in full
     assert f"gain_error 0 {-250e-6:.9e}" in full
 
 
@@ -226,3 +238,80 @@ def test_bench_needs_signoff(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() == 1
+
+
+# CONVERSION NOISE
+
+FS = 12.582912e6
+NULL = FS / 768
+
+
+def band(low, high, density=1e-6, top=1e8):
+    """A flat band of noise on a floor of 1e-15 V/rtHz from 1 kHz to top."""
+    frequency = [1e3, low * (1 - 1e-9), low, high, high * (1 + 1e-9), top]
+    values = [1e-15, 1e-15, density, density, 1e-15, 1e-15]
+    if low <= 1e3:
+        frequency, values = frequency[2:], values[2:]
+    return numpy.array(frequency), numpy.array(values)
+
+
+def test_conversion_weight_at_known_frequencies():
+    weight = model_bench.conversion_weight(numpy.array([0.0, NULL, 1.5 * NULL, FS / 2, FS, 2 * FS + NULL]))
+    assert weight[0] == pytest.approx(1.0)
+    assert weight[1] == pytest.approx(0.0, abs=1e-12)
+    assert weight[2] == pytest.approx((2 / (3 * numpy.pi)) ** 2, rel=1e-3)
+    assert weight[3] == pytest.approx(0.0, abs=1e-12)
+    assert weight[4] == pytest.approx(1.0)
+    assert weight[5] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_white_noise_averages_over_every_clock():
+    top = 80 * FS
+    frequency = numpy.logspace(3, numpy.log10(top), 141)
+    found = model_bench.conversion_noise(frequency, numpy.full_like(frequency, 100e-9))
+    assert found == pytest.approx(100e-9 * (top / 768) ** 0.5, rel=5e-3)
+
+
+def test_noise_below_the_first_null_is_not_averaged():
+    found = model_bench.conversion_noise(*band(1e3, 2e3))
+    assert 0.975 < found / (1e-6 * 1e3 ** 0.5) < 0.994
+
+
+def test_noise_at_the_clock_aliases_to_the_mean():
+    found = model_bench.conversion_noise(*band(FS - 1e3, FS + 1e3))
+    assert 0.99 < found / (1e-6 * 2e3 ** 0.5) <= 1.0
+
+
+def test_noise_at_the_first_null_is_removed():
+    found = model_bench.conversion_noise(*band(NULL - 250, NULL + 250))
+    assert found < 0.02 * 1e-6 * 500 ** 0.5
+
+
+@pytest.mark.parametrize("fault", ["negative", "nan", "falling", "short"])
+def test_bad_hold_spectrum_fails(fault):
+    frequency, density = band(1e3, 2e3)
+    if fault == "negative":
+        density[1] = -1e-6
+    elif fault == "nan":
+        density[1] = numpy.nan
+    elif fault == "falling":
+        frequency = frequency[::-1]
+    else:
+        frequency, density = frequency[:1], density[:1]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.conversion_noise(frequency, density)
+
+
+def test_hold_spectrum_file(tmp_path):
+    frequency, density = band(1e3, 2e3)
+    write(tmp_path / "hold.dat", {"frequency": frequency, "onoise_spectrum": density})
+    found = model_bench.hold_spectrum(tmp_path / "hold.dat")
+    assert found[1] == pytest.approx(density)
+    with pytest.raises(waves.WaveError):
+        model_bench.hold_spectrum(tmp_path / "missing.dat")
+    (tmp_path / "nan.dat").write_text("frequency onoise_spectrum\n1e3 1e-7\n2e3 -nan\n")
+    with pytest.raises(waves.WaveError):
+        model_bench.hold_spectrum(tmp_path / "nan.dat")
+    write(tmp_path / "time.dat", {"time": frequency, "onoise_spectrum": density})
+    with pytest.raises(waves.WaveError):
+        model_bench.hold_spectrum(tmp_path / "time.dat")

@@ -100,9 +100,10 @@ and *Design review* the faults found in the plan before design, with the run tha
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Python 3 with NumPy,
-pytest and Matplotlib, a Python with the klayout module for the layout picture (`PYTHON_EXE`),
-the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits. Its last line is the verdict,
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, OpenROAD and Yosys
+with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with NumPy, pytest and Matplotlib, a
+Python with the klayout module for the layout pictures (`PYTHON_EXE`), the SKY130 kit under
+`PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits. Its last line is the verdict,
 and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -114,6 +115,9 @@ make frame    # whole-frame bench at typical, plot of VM in build/frame.png
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
+`make logic` runs the sequencer's logic bench and reset test in Icarus, `make flow` takes the
+sequencer through the stock OpenROAD flow on sky130hd and renders doc/sequencer_layout.png, and
+`make datasheet` draws the datasheet's curves from the runs of `make test`.
 `make layout` also renders doc/channel_layout.png. `make ron` records the switch on-resistance
 at ss_cold and tt, `make phases` types out the PWL phase sources of the block benches from
 `scripts/phases.py`, `make crossings` runs each block's shortest bench at the crossings of the
@@ -125,7 +129,9 @@ at ff_hot (about 80 minutes). None of these runs in CI.
 | Folder | Contents |
 |---|---|
 | circuit/ | one block a file, hand-written SPICE |
-| rtl/ | the sequencer and its d_cosim wrapper |
+| rtl/ | the sequencer, its d_cosim wrapper, its logic bench and its reset test |
+| model/ | real-number SystemVerilog model of the channels and the mux, and its driver |
+| flow/ | OpenROAD flow configuration of the sequencer and the script that runs it |
 | layout/ | Magic Tcl scripts of the drawn channel, one a block and the top assembly |
 | benches/ | one ngspice deck a row, the modulator load, the bench sources and generated phases |
 | scripts/ | Python measurements that the decks' post steps run, and the phase generator |
