@@ -355,3 +355,58 @@ CPU-minutes, while the benches of the locked rows, their mismatch samples and th
 own droop rows take about 520. We therefore keep ``ci_time`` in ``signoff/pending`` with its
 figure. The attempts so far are ending the frame bench after its judged frame, running the two
 configurations side by side, and the wider steps above.
+
+Continuous integration with the model, the logic and the flow
+-------------------------------------------------------------
+
+``.ci/run`` was run on 2026-12-25 in a fresh clone, with an empty HOME, at commit 1ceae33. It
+passed the 170 unit tests, and both configurations ended SIGNOFF PASS. signoff/gotsam.toml met
+all 23 of its rows. The stretch row of the model's SNDR was missed at tt and ff_hot (76.99 dB
+at worst against 80 dB) and gates nothing. Its three planted faults were caught: the VMID
+divider on ``droop_4096``, the bias block's reference multiplier on ``sndr``, and feedback
+opening with sample on ``logic_bench``. signoff/channel.toml caught the crossed X taps on LVS.
+The transistor figures are those of the run at 55cc2e1, except the frame rows, which moved by
+up to 0.21 uV with the reset of the mode registers (the note *Mode registers after power-up*).
+
+The run took 88.8 minutes of wall time and 614 CPU-minutes of user time, against the 45 minutes
+that the plan allows and the 30 that the specification aims at, so ``ci_time`` stays in
+``signoff/pending``. The runs of the rows took 4495 s, and the three faults 802 s after them,
+most of it the model bench at three corners under the reference fault. The run times below are
+from ``scripts/run_times.py`` on the clone's build/signoff/gotsam and build/signoff/channel.
+The flow uses two cores, so its CPU time is about twice the figure below.
+
++----------------------+--------+--------------+--------------+
+| Bench                |   Runs | Longest, min |   Total, min |
++======================+========+==============+==============+
+| droop                |     70 |          1.3 |         64.4 |
++----------------------+--------+--------------+--------------+
+| flow                 |      1 |          2.0 |          2.0 |
++----------------------+--------+--------------+--------------+
+| frame                |     12 |         21.9 |        239.3 |
++----------------------+--------+--------------+--------------+
+| logic                |      1 |          0.1 |          0.1 |
++----------------------+--------+--------------+--------------+
+| model                |      3 |          7.6 |         22.8 |
++----------------------+--------+--------------+--------------+
+| power                |      1 |         18.1 |         18.1 |
++----------------------+--------+--------------+--------------+
+| psrr                 |     48 |          0.2 |          4.8 |
++----------------------+--------+--------------+--------------+
+| sample_error         |     54 |          2.9 |        120.7 |
++----------------------+--------+--------------+--------------+
+| settling             |      6 |         17.1 |        100.7 |
++----------------------+--------+--------------+--------------+
+| skew                 |      3 |          2.5 |          6.7 |
++----------------------+--------+--------------+--------------+
+| stability            |      6 |          0.1 |          0.7 |
++----------------------+--------+--------------+--------------+
+| startup              |      3 |          5.3 |         15.3 |
++----------------------+--------+--------------+--------------+
+| channel_sample_error |      6 |          2.1 |         11.5 |
++----------------------+--------+--------------+--------------+
+| all                  |    214 |              |        607.0 |
++----------------------+--------+--------------+--------------+
+
+The fault runs are not in the table. The frame and sample_error runs took 10 to 13 % longer
+than at 55cc2e1. The likely cause is that more runs than cores were active while the model
+bench and the flow ran beside them, which was not measured.

@@ -15,8 +15,8 @@ COLORS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 
 
 def points(text):
-    """([(level V, error mV)] of the characterisation after its warm-up frame, [(level, error)] of the fresh transistor runs)."""
-    characterised = [(float(level), float(error)) for kind, level, error in CHARACTERISED.findall(text) if kind != "warm-up"]
+    """([(level V, error mV)] of the characterisation's static frames, which the fit uses, [(level, error)] of the fresh transistor runs)."""
+    characterised = [(float(level), float(error)) for kind, level, error in CHARACTERISED.findall(text) if kind == "static"]
     compared = [(float(level), float(error)) for _, level, error in COMPARED.findall(text)]
     if not characterised or not compared:
         raise ValueError("the log holds no characterisation or no comparison lines")

@@ -6,12 +6,15 @@ from pathlib import Path
 
 
 def run_times(folder):
-    """{bench: [(run, seconds)]}: from the command file's time to the log's last write."""
+    """{bench: [(run, seconds)]}: from the command file's time to the log's last write, for decks and command benches."""
     found = defaultdict(list)
-    for command in sorted(Path(folder).glob("spec/*/*/run.log.cmd")):
+    commands = list(Path(folder).glob("spec/*/*/run.log.cmd")) + list(Path(folder).glob("spec/*/*/command.log.cmd"))
+    for command in sorted(commands):
         log = command.with_suffix("")
         if log.is_file():
             found[command.parent.parent.name].append((command.parent.name, log.stat().st_mtime - command.stat().st_mtime))
+        else:
+            print(f"run_times: {command.parent} has no {log.name}, so it is left out of the table", file=sys.stderr)
     return found
 
 

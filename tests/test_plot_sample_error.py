@@ -5,12 +5,13 @@ import plot_sample_error
 LOG = """characterisation: frame 0 (warm-up), channel 0: -0.6000 V held with an error of +0.1493 mV
 characterisation: frame 1 (static), channel 0: -0.3000 V held with an error of +0.0731 mV
 characterisation: frame 2 (static), channel 1: +0.6000 V held with an error of -0.1472 mV
+characterisation: frame 6 (residue), channel 0: +0.6000 V held with an error of -0.2119 mV
 channel 0 at +0.45 V, sampled-value error: transistors, extracted channels with schematic bias and mux -0.1089 mV, model -0.1072 mV
 channel 2 at -0.54 V, sampled-value error: transistors +0.1328 mV, model +0.1345 mV
 """
 
 
-def test_reads_levels_and_errors_and_leaves_out_the_warm_up_frame():
+def test_reads_levels_and_errors_of_the_static_frames_only():
     characterised, compared = plot_sample_error.points(LOG)
     assert characterised == [(-0.3, 0.0731), (0.6, -0.1472)]
     assert compared == [(0.45, -0.1089), (-0.54, 0.1328)]

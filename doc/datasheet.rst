@@ -1,0 +1,394 @@
+Gotsam datasheet
+================
+
+Gotsam is a three-channel simultaneous sample-and-hold with an output multiplexer on SKY130. It
+samples the R, S and T phase voltages of a polyphase energy meter on one clock edge, holds them,
+and presents them one after another on VM to a single incremental delta-sigma modulator, which
+converts each channel in its own slot of the frame.
+
+Each channel is a fully differential flip-around sample-and-hold with a 2 x 10 pF hold pair, a
+folded-cascode OTA and a switched-capacitor CMFB. In the sample window the OTA is in unity
+feedback, so its offset is stored on the hold capacitors together with the input (correlated
+double sampling). The feedback switch opens one clock before the input switches, and that edge
+is the sample instant of all three channels. In hold the capacitors are flipped around the OTA,
+and the output equals the sampled input with the offset removed. No offset or error is trimmed.
+
+Block diagram
+-------------
+
+::
+
+                    SAMPLE FEEDBACK HOLD REFRESH TRANSFER
+                      |      |       |       |       |
+    INP0/INN0 --> [ channel 0: S1 - 2 x 10 pF - OTA + CMFB - S2/S3 ] --OUT0--+
+    INP1/INN1 --> [ channel 1                                      ] --OUT1--+--[ mux ]--> VMP/VMN
+    INP2/INN2 --> [ channel 2                                      ] --OUT2--+     |
+                      ^ IB0..2, VMID                                           SEL0..2
+    IREF -------> [ bias: cascoded mirror, hold-bias and half-bias switches, VMID ]
+                      ^ ACTIVE0..2, HALF
+    CLK, RST_N, RATE, TEST_LENGTH --> [ sequencer ] --> MOD_RESET, CHANNEL[1:0]
+
+The sequencer is synthesisable SystemVerilog (rtl/gotsam_sequencer.sv) and drives the switch
+drivers of the analog core. Each OTA runs at full bias in the sample window and in its own
+conversion slot, and at about a third of it otherwise. Channels 1 and 2 return to full bias 16
+clocks before their slots, so their OTAs have settled by the first conversion clock.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - INP0, INN0, INP1, INN1, INP2, INN2
+     - input
+     - R, S and T phases, 1.2 Vpp differential full scale about a 0.9 V common mode
+   * - VMP, VMN
+     - output
+     - the selected channel, for a modulator with 1 pF per side
+   * - IREF
+     - input
+     - 10 uA reference current, sunk by the IP
+   * - CLK
+     - input
+     - 12.582912 MHz modulator clock
+   * - RST_N
+     - input
+     - asynchronous reset of the sequencer, released synchronously
+   * - RATE
+     - input
+     - 0 for the 4096 Hz frame, 1 for the 1024 Hz frame with the OTA bias halved
+   * - TEST_LENGTH
+     - input
+     - 1 shortens each conversion to 32 clocks
+   * - MOD_RESET
+     - output
+     - high for the 8 clocks of modulator reset before each conversion, and in the sample window
+   * - CHANNEL[1:0]
+     - output
+     - the channel on VM, 3 while none is
+
+Frame timing
+------------
+
+A frame starts with the sample window, in which all three channels track their inputs, and
+continues with three slots, one for each channel. Every boundary is a rising edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - RATE
+     - TEST_LENGTH
+     - Sample window N_s
+     - Conversion N_c
+     - Slot
+     - Frame
+     - Last hold
+   * - 4096 Hz
+     - 0
+     - 0
+     - 744 clocks
+     - 768 clocks
+     - 776 clocks
+     - 3072 clocks, 244.1 us
+     - 2328 clocks, 185.0 us
+   * - 1024 Hz
+     - 1
+     - 0
+     - 3048 clocks
+     - 3072 clocks
+     - 3080 clocks
+     - 12288 clocks, 976.6 us
+     - 9240 clocks, 734.3 us
+   * - test length
+     - 0 or 1
+     - 1
+     - 40 clocks
+     - 32 clocks
+     - 40 clocks
+     - 160 clocks, 12.7 us
+     - 120 clocks, 9.5 us
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock of the frame
+     - Phase
+   * - 0
+     - every switch open, all channels at full bias
+   * - 1 to N_s - 3
+     - input switches and feedback closed, CMFB clocked at CLK/4
+   * - N_s - 2
+     - feedback open and input switches still closed (the edge that starts this clock is the
+       sample instant)
+   * - N_s - 1
+     - every switch open
+   * - N_s onward
+     - hold switches closed in all three channels
+   * - N_s + k (8 + N_c), for k = 0, 1, 2
+     - slot k begins. The previous select opens, CHANNEL becomes k, and select k closes one
+       clock later. MOD_RESET is high for 8 clocks, and the N_c conversion clocks follow.
+
+The decimator sees each conversion as the N_c clocks in which MOD_RESET is low and CHANNEL
+holds the channel's number. A conversion ends when CHANNEL changes, to the next channel or to 3
+at the end of the frame, and never at the next MOD_RESET, which for channel 2 comes only after
+the next sample window. CHANNEL is 3 in reset and in the sample window.
+
+::
+
+    clock      | 0 .. N_s-1 (sample window) | slot 0           | slot 1           | slot 2           |
+    CHANNEL    |  3                         |  0               |  1               |  2               | 3
+    MOD_RESET  |  1                         |  1 x8 | 0 x N_c  |  1 x8 | 0 x N_c  |  1 x8 | 0 x N_c  | 1
+    VM         |  open                      | ch 0 (from +1)   | ch 1 (from +1)   | ch 2 (from +1)   |
+
+RATE and TEST_LENGTH are read on each clock between the release of RST_N and the first frame,
+and then only at frame boundaries, so the first frame after reset already has the pins' length
+and a frame is never cut short. A change in the middle of a frame takes effect with the next
+frame. While RST_N is low, HALF is low and the OTAs run at full bias.
+
+The test length keeps the structure of the frame with a 40-clock window and 32-clock
+conversions, so a whole frame takes 12.7 us. The sample instant, the hold and the slots work as
+in the full frames, and RATE = 1 still halves the OTA bias. The whole-circuit benches run at the
+test length.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one ``.ci/run`` in a fresh clone at commit 1ceae33, which runs
+``signoff run`` on signoff/gotsam.toml and signoff/channel.toml. Each is the worst over the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
+105 C, passives low) and over both rates, unless the condition says otherwise. In the column
+"Netlist", *extracted* means the three channels simulated from Magic's extraction of the drawn
+channel, with the bias block, the mux and the routes between blocks as SPICE netlists with
+estimated wire loads. *Schematic* means every block from its SPICE netlist, and *model* means
+the real-number model with parameters from transistor runs of the extracted channels at the same
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 10 10 14 14
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Worst
+     - Corner
+     - Netlist, bench
+   * - Whole frame, VM against the input at the sample instant
+     - tt only, 200/190/160 mVpp and full scale, rate 0
+     - 1.0 mV
+     - 0.144 mV
+     - tt, full scale
+     - extracted, frame
+   * - Whole frame, VM against the input at the sample instant
+     - both amplitudes, both rates
+     - 1.0 mV
+     - 0.332 mV
+     - ff_hot, full scale, rate 1
+     - extracted, frame
+   * - Sampled-value error, each channel
+     - both rates
+     - 1.0 mV
+     - 0.268 mV
+     - ff_hot, rate 1
+     - extracted, sample_error
+   * - Sampled-value error over mismatch
+     - 8 fixed seeds a corner, both rates
+     - 1.0 mV
+     - 0.286 mV
+     - ff_hot, rate 1, sample 6
+     - extracted, sample_error
+   * - Droop over 185 us, 4096 Hz
+     - 105 C, clock stopped
+     - 0.3 mV
+     - 0.013 mV
+     - ss_cold at 105 C
+     - extracted, droop
+   * - Droop over 740 us, 1024 Hz
+     - 105 C, clock stopped
+     - 1.2 mV
+     - 0.014 mV
+     - ff_hot
+     - extracted, droop
+   * - Hold settling with the modulator load
+     - every modulator phase from 1.0 us into the hold
+     - 0.2 mV
+     - 0.118 mV
+     - ss_cold, rate 1
+     - extracted, settling
+   * - PSRR at 2.048 kHz
+     - hold, 8 fixed seeds a corner
+     - 60 dB min
+     - 68.9 dB
+     - ss_cold, rate 0, sample 6
+     - extracted, psrr
+   * - Power
+     - 4096 Hz frame
+     - 1.5 mW
+     - 1.252 mW
+     - tt
+     - extracted, power
+   * - Model SNDR, 50 Hz three-phase at -1 dBFS
+     - 4096 frames at 4096 Hz, each channel
+     - 74 dB min
+     - 77.0 dB
+     - ff_hot
+     - model, model
+   * - Model SNDR (stretch)
+     - as above
+     - 80 dB min
+     - 77.0 dB, missed
+     - ff_hot
+     - model, model
+   * - Model against transistors, sampled-value error
+     - levels not used by the characterisation
+     - 0.2 mV
+     - 0.0057 mV
+     - ff_hot
+     - model and extracted, model
+   * - Sampling skew between channels (stretch)
+     - minus full scale, zero, plus full scale
+     - 1 ns
+     - 0.277 ns
+     - ss_cold
+     - extracted, skew
+   * - Differential phase margin
+     - sample and hold, with and without the load
+     - 60 deg min
+     - 67.3 deg
+     - ff_hot, rate 0
+     - schematic, stability
+   * - Common-mode phase margin
+     - sample and hold
+     - 45 deg min
+     - 82.5 deg
+     - ss_cold, rate 1
+     - schematic, stability
+   * - Start-up
+     - supply ramp to settled common mode and bias
+     - 20 us
+     - 2.76 us
+     - ss_cold
+     - extracted, startup
+   * - Sequencer logic bench, failed checks
+     - both rates and the test length
+     - 0
+     - 0
+     - none
+     - RTL, logic
+   * - Reset test, unknown outputs
+     - every clock after reset
+     - 0
+     - 0
+     - none
+     - RTL, logic
+   * - Routed sequencer, setup slack
+     - slow and fast Liberty, 5 % derate
+     - 0 ns min
+     - 7.621 ns
+     - slow Liberty
+     - routed layout, flow
+   * - Routed sequencer, hold slack
+     - slow and fast Liberty, 5 % derate
+     - 0 ns min
+     - 0.195 ns
+     - fast Liberty
+     - routed layout, flow
+   * - Routed sequencer, violations after detailed routing
+     - sky130hd
+     - 0
+     - 0
+     - none
+     - routed layout, flow
+
+The stability bench breaks each loop inside the channel, so it runs on the schematic blocks.
+The droop rows of the table run at 105 C at each process corner. The project adds droop rows
+over mismatch and at ff_hot with a 1.62 V supply, whose worst figures are 0.016 mV (185 us) and 0.028 mV (740 us) over 8 seeds a corner, and
+0.070 mV and 0.287 mV at 1.62 V. The sampled
+value of the drawn channel alone (signoff/channel.toml, bench ``channel_sample_error``) is
+0.269 mV at ff_hot and rate 1.
+
+The model's SNDR is 78.7 dB at tt, 80.2 dB at ss_cold and 77.0 dB at ff_hot, for the worst
+channel, so the stretch row is missed at tt and ff_hot. Noise sets it, since 80 dB needs less
+than 38 uV rms in all.
+
+The model's noise is an estimate and not a simulation, because ngspice's devices are silent in
+transient. The model bench integrates .noise of each channel in sample and in hold at the
+corner's temperature, adds it to the model as Gaussian draws from fixed seeds, and prints how it
+did so. kT/C of the 2 x 10 pF pair is about 29 uV rms at 27 C, and the OTA's noise sampled on the
+hold pair raises the sampled noise to about 42 uV rms.
+
+Main curves
+-----------
+
+The curves are drawn by ``make datasheet`` from the runs of ``make test``.
+
+.. figure:: frame_tt.png
+
+   Whole frame at tt, rate 0 and full scale (bench ``frame``): the three inputs and VM over two
+   test-length frames, with VM at the end of every modulator sampling phase.
+
+.. figure:: settling.png
+
+   VM error at the end of every judged modulator phase against the settled held value (bench
+   ``settling``), at tt and rate 0, and at ss_cold and ff_hot with rate 1, where the OTA runs at
+   half bias.
+
+.. figure:: sample_error.png
+
+   Sampled-value error against the differential input at each corner, from the model bench's
+   characterisation runs and its fresh transistor runs at other levels.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of channel 0 from the model at tt over 4096 conversions of a 50 Hz sine at -1 dBFS.
+
+.. figure:: channel_layout.png
+
+   The drawn channel (Magic), with the 4 x 4 common-centroid hold pair.
+
+.. figure:: sequencer_layout.png
+
+   The sequencer routed by the stock OpenROAD flow on sky130hd.
+
+Integration
+-----------
+
+Supply
+    1.62 to 1.98 V on VDD against VSS, over -40 to 105 C. The analog core and the sequencer share
+    the supply in every bench. PSRR at 2.048 kHz is given above.
+
+Reference current
+    IREF sinks 10 uA into a cascoded NMOS mirror whose diode connection is taken above the
+    cascode. Every bench feeds it from a kit PMOS current mirror to VDD, as a neighbouring block
+    would. The OTA currents and the settling scale with it.
+
+Clock
+    CLK is the modulator's 12.582912 MHz clock. The benches drive it with 1 ns edges and a 50 %
+    duty cycle. The modulator samples VM while CLK is high, and its capacitor is reset to the
+    common mode while CLK is low and throughout MOD_RESET. Stopping CLK stops the frame, and a
+    channel then holds as in the droop rows.
+
+Inputs
+    Each input is driven through 1 kOhm from its source in every bench. At the start of the
+    sample window the source charges 10 pF per side through the input switch, with a time
+    constant of about 18 ns, and it must settle well within the window (40 clocks at the test
+    length). A source of much higher impedance adds its own settling error and moves the
+    effective sample instant, which the skew row measures for 1 kOhm.
+
+Output
+    VMP and VMN drive the modulator's 1 pF per side, switched at the clock rate. The settling
+    row is judged with that load at every modulator phase from 1.0 us after the hold begins.
+    The first 8 phases of each slot fall in MOD_RESET, while the modulator is being reset.
+
+Reset
+    RST_N is asserted asynchronously and released through two flip-flops. Clock 0 of the first
+    frame begins at the third rising edge of CLK after the release. After power-up the channels
+    need the start-up time given above before the first sample instant counts.

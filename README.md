@@ -16,7 +16,12 @@ Each OTA runs at full bias in the sample window and in its own conversion slot, 
 third of it otherwise. Channels 1 and 2 wake 16 clocks before their slots. The mux inputs are
 T-switches whose middle nodes are clamped to VMID while open, so an idle channel cannot leak
 into VM. One channel is drawn in Magic (doc/channel_layout.png) and every channel of the core
-is simulated from its extraction.
+is simulated from its extraction. The sequencer is SystemVerilog, checked by its own logic bench
+and reset test, and routed by the stock OpenROAD flow (doc/sequencer_layout.png). A real-number
+model of the channels, with parameters from transistor runs at each corner, gives the SNDR.
+
+The datasheet is doc/datasheet.rst. It covers both modes and the test length, the pins, the
+frame timing as the decimator sees it, the electrical table and the main curves.
 
 ```
                  SAMPLE FEEDBACK HOLD REFRESH TRANSFER
@@ -47,22 +52,22 @@ is simulated from its extraction.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-24, at commit 55cc2e1
-(the OTA's compensation capacitors reduced to 1.0 pF), which runs `signoff run` on
-signoff/gotsam.toml and signoff/channel.toml side by side (the note *Sign-off runs* in doc/).
-Each is the worst over the corners tt, ss_cold and ff_hot and over both rates, unless the row
-says otherwise. In the column "Netlist", *extracted* means that the three channels were
-simulated from Magic's extraction of the drawn channel (261 devices each), while the bias
-block, the mux and the routes between blocks stay SPICE netlists with estimated wire loads;
-signoff prints these rows as "met on the schematic" (part of the netlist is not drawn; its
-rule for the label was not looked into).
-*Schematic* means the SPICE netlists of every block. The design is not signed off: the rows
-marked open stand in `signoff/pending`, so signoff/gotsam.toml ends SIGNOFF OPEN, and
-signoff/channel.toml ends SIGNOFF PASS.
+Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-25, at commit 1ceae33,
+which runs `signoff run` on signoff/gotsam.toml and signoff/channel.toml side by side (the note
+*Sign-off runs* in doc/). Each is the worst over the corners tt, ss_cold and ff_hot and over both
+rates, unless the row says otherwise. In the column "Netlist", *extracted* means that the three
+channels were simulated from Magic's extraction of the drawn channel (261 devices each), while
+the bias block, the mux and the routes between blocks stay SPICE netlists with estimated wire
+loads. signoff prints these rows as "met on the schematic" (part of the netlist is not drawn; its
+rule for the label was not looked into). *Schematic* means the SPICE netlists of every block,
+*model* the real-number model with parameters from runs of the extracted channels at the same
+corner, *RTL* the sequencer in Icarus and *routed* the sequencer after the stock flow. Every row
+of both configurations is met, and both end SIGNOFF PASS, except the model's stretch row of
+80 dB, which gates nothing.
 
 | Row | Limit | Worst | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Whole frame, VM against the sampled input (typical) | 1.0 mV | 0.143 mV | tt, full scale, rate 0 | frame | extracted | met |
+| Whole frame, VM against the sampled input (typical) | 1.0 mV | 0.144 mV | tt, full scale, rate 0 | frame | extracted | met |
 | Whole frame, VM against the sampled input | 1.0 mV | 0.332 mV | ff_hot, full scale, rate 1 | frame | extracted | met |
 | Sampled-value error, each channel | 1.0 mV | 0.268 mV | ff_hot, rate 1 | sample_error | extracted | met |
 | Sampled-value error, 8 mismatch samples a corner | 1.0 mV | 0.286 mV | ff_hot, rate 1, sample 6 | sample_error | extracted | met |
@@ -80,10 +85,14 @@ signoff/channel.toml ends SIGNOFF PASS.
 | Common-mode phase margin | 45 deg min | 82.5 deg | ss_cold, rate 1 | stability | schematic | met |
 | Start-up after the supply ramp | 20 us | 2.76 us | ss_cold | startup | extracted | met |
 | Sampling skew between channels (stretch), no mismatch samples | 1 ns | 0.277 ns | ss_cold | skew | extracted | met |
-| Model SNDR at -1 dBFS (80 dB stretch) | 74 dB min | | | model | | open, not built |
-| Model against transistors | 0.2 mV | | | model | | open, not built |
-| Logic bench and reset test | 0 failures | | | logic | | open, not built |
-| Routed sequencer: setup, hold, violations | 0 ns min, 0 | | | flow | | open, not built |
+| Model SNDR, 50 Hz at -1 dBFS, each channel | 74 dB min | 77.0 dB | ff_hot | model | model | met |
+| Model SNDR (stretch) | 80 dB min | 77.0 dB | ff_hot (78.7 dB at tt, 80.2 dB at ss_cold) | model | model | missed, gates nothing |
+| Model against transistors, sampled-value error at unused levels | 0.2 mV | 0.0057 mV | ff_hot | model | model and extracted | met |
+| Logic bench, failed checks | 0 | 0 | both rates and the test length | logic | RTL | met |
+| Reset test, unknown outputs | 0 | 0 | every clock after reset | logic | RTL | met |
+| Routed sequencer, setup slack with a 5 % derate | 0 ns min | 7.621 ns | slow Liberty (9.250 ns fast) | flow | routed | met |
+| Routed sequencer, hold slack with a 5 % derate | 0 ns min | 0.195 ns | fast Liberty (0.519 ns slow) | flow | routed | met |
+| Routed sequencer, violations after detailed routing | 0 | 0 | sky130hd | flow | routed | met |
 
 The stability bench breaks each loop inside the channel, so it runs on the schematic blocks;
 the drawn channel's closed-loop check (the overshoot of a small step in hold, bench
@@ -92,8 +101,11 @@ runs without mismatch, so its figure is the skew of the three channels at minus 
 zero and plus full scale, with the phase lines' estimated resistance; it is 0.075 ns at tt and
 0.147 ns at ff_hot. The crossings of the ranges outside the locked corners (`make crossings`)
 are in the note *Crossings of the ranges*, from schematic runs; start-up at fs, -40 C and 1.62 V misses there and is listed in
-`signoff/pending`. The same CI run took 66 minutes of wall time on 8 cores, longer than the
-45 minutes planned; that miss is listed too.
+`signoff/pending`. The four planted faults were caught: the VMID divider (row `droop_4096`),
+the bias block's reference multiplier (row `sndr`), feedback opening with sample (row
+`logic_bench`) and crossed X taps in the layout (LVS of signoff/channel.toml). The same CI run
+took 89 minutes of wall time on 8 cores, longer than the 45 minutes planned, and that miss is
+listed too (the note *Sign-off runs*).
 
 The note *Switch on-resistance* in doc/ holds the .dc sweep of every switch against its budget,
 and *Design review* the faults found in the plan before design, with the run that covers each.
