@@ -127,6 +127,7 @@ make frame    # whole-frame bench at typical, plot of VM in build/frame.png
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
+`make model` runs the model bench at typical and draws the spectrum of channel 0,
 `make logic` runs the sequencer's logic bench and reset test in Icarus, `make flow` takes the
 sequencer through the stock OpenROAD flow on sky130hd and renders doc/sequencer_layout.png, and
 `make datasheet` draws the datasheet's curves from the runs of `make test`.
