@@ -28,8 +28,8 @@ vphi1 phi1 0 0
 vphi2 phi2 0 {vdd}
 xload vdd 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
 
-* At ss_cold a maximum step of 10 ns moved the sample_error figures by under 0.5 uV against
-* 2 ns, in half the time.
+* A maximum step of 10 ns, against the 2 ns of the sample_error bench, moved the held values
+* by under 0.5 uV at ss_cold.
 .options klu
 .tran 0.5n {run_end} 0 10n
 

@@ -63,7 +63,8 @@ rule for the label was not looked into). *Schematic* means the SPICE netlists of
 *model* the real-number model with parameters from runs of the extracted channels at the same
 corner, *RTL* the sequencer in Icarus and *routed* the sequencer after the stock flow. Every row
 of both configurations is met, and both end SIGNOFF PASS, except the model's stretch row of
-80 dB, which gates nothing.
+80 dB, which gates nothing and is listed in `signoff/pending` (the note *Model SNDR against the
+stretch row*).
 
 | Row | Limit | Worst | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
