@@ -1,5 +1,7 @@
 SIGNOFF ?= signoff
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
@@ -8,11 +10,20 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# The post scripts of the benches run as python3, so the environment's comes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: all layout model logic flow datasheet frame test pytest signoff phases ron crossings slots clean
 
 all: build/gotsam_sequencer.vvp build/layout/gotsam_channel.gds
 
 include rtl/build.mk
+
+# PYTHON ENVIRONMENT
+$(VENV)/ready: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # DRAWN CHANNEL
 build/layout/gotsam_channel.gds: $(wildcard layout/*.tcl)
@@ -25,12 +36,12 @@ layout: build/layout/gotsam_channel.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/channel_layout.png
 
 # MODEL AT TYPICAL, WITH THE SPECTRUM OF CHANNEL 0
-model: all
+model: all $(VENV)/ready
 	$(SIGNOFF) sim signoff/gotsam.toml model --corner tt --out build/model
 	$(PYTHON) scripts/plot_spectrum.py build/model/spec/model/tt/conversions.txt doc/model_spectrum.png --channel 0
 
 # SEQUENCER LOGIC BENCH AND RESET TEST
-logic:
+logic: $(VENV)/ready
 	$(PYTHON) scripts/logic_bench.py
 
 # SEQUENCER THROUGH THE STOCK FLOW
@@ -41,7 +52,7 @@ flow:
 # DATASHEET CURVES FROM THE RUNS OF MAKE TEST
 RUNS ?= build/signoff/gotsam/spec
 
-datasheet: build/layout/gotsam_channel.gds
+datasheet: build/layout/gotsam_channel.gds $(VENV)/ready
 	$(PYTHON) scripts/plot_frame.py $(RUNS)/frame/tt_fullscale_1_rate_0 doc/frame_tt.png
 	$(PYTHON) scripts/plot_settling.py doc/settling.png $(RUNS)/settling/tt_rate_0 $(RUNS)/settling/ss_cold_rate_1 $(RUNS)/settling/ff_hot_rate_1
 	$(PYTHON) scripts/plot_sample_error.py doc/sample_error.png $(RUNS)/model/tt $(RUNS)/model/ss_cold $(RUNS)/model/ff_hot
@@ -54,25 +65,25 @@ PHASES := benches/settling_phases.sp benches/sample_error_phases.sp benches/droo
 
 phases: $(PHASES)
 
-benches/%_phases.sp: scripts/phases.py
+benches/%_phases.sp: scripts/phases.py | $(VENV)/ready
 	$(PYTHON) scripts/phases.py $* > $@
 
 # WHOLE FRAME AT TYPICAL
-frame: all
+frame: all $(VENV)/ready
 	$(SIGNOFF) sim signoff/gotsam.toml frame --corner tt --at rate=0 --at fullscale=1
 	$(PYTHON) scripts/plot_frame.py build/signoff/gotsam.sim.frame build/frame.png
 
 # SWITCH ON-RESISTANCE AT SS_COLD AND TT
-ron: all
+ron: all $(VENV)/ready
 	$(SIGNOFF) sim signoff/gotsam.toml switch_ron --corner ss_cold | tee build/switch_ron_ss_cold.log
 	$(SIGNOFF) sim signoff/gotsam.toml switch_ron --corner tt | tee build/switch_ron_tt.log
 
 # FULL SLOTS AT FF_HOT, OUTSIDE CI
-build/slot_%_phases.sp: scripts/phases.py
+build/slot_%_phases.sp: scripts/phases.py | $(VENV)/ready
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/phases.py slot_$* > $@
 
-slots: all build/slot_4096_phases.sp build/slot_1024_phases.sp
+slots: all $(VENV)/ready build/slot_4096_phases.sp build/slot_1024_phases.sp
 	$(SIGNOFF) sim signoff/gotsam.toml settling_slot_4096 settling_slot_1024 --corner ff_hot \
 		--out build/slots | tee build/slots.log
 
@@ -80,7 +91,7 @@ slots: all build/slot_4096_phases.sp build/slot_1024_phases.sp
 CROSSING_BENCHES := switch_ron stability sample_error startup
 CROSSING_CORNERS := ss_cold,ss_cold_passives_low,ff_hot_passives_high,sf_cold,sf_hot,fs_cold,fs_hot
 
-crossings: all
+crossings: all $(VENV)/ready
 	@mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j 3 --samples 0 --corner $(CROSSING_CORNERS) \
 		--out build/crossings | tee build/crossings.log
@@ -90,11 +101,11 @@ crossings: all
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, since the drawn channel's is small.
-signoff: all
+signoff: all $(VENV)/ready
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
