@@ -1,11 +1,10 @@
-Gotsam small step of one channel in hold, read as a phase margin
+Gotsam small step of one channel in hold with the mux open, read as a ring ratio
 
 .include ../circuit/gotsam_channel.sp
 .include ../circuit/gotsam_bias.sp
 .include ../circuit/gotsam_mux.sp
 .include modulator_load.sp
 .include sources.sp
-.include droop_phases.sp
 
 .param rate=0
 
@@ -23,54 +22,48 @@ rsn sn inn 1k
 
 .include channel_core.sp
 
-* STEP INTO X
-* In the endless hold, with the mux open, 10 fC lands on each X through 50 fF, opposite on
-* the two sides, so the output settles 2 mV away and the loop stays linear.
-.param kick={hold_start_1 + 2u}
-vstep step 0 pwl(0 0 {kick} 0 {kick + 1n} 0.2)
+* PHASES
+* The run starts in sample with both CMFB switch pairs closed, so the operating point ties CMC
+* to VBN and needs no CMFB clocking to settle. Refresh then opens and transfer stays closed, as
+* in hold. Feedback, sample and hold follow one clock apart, and the channel holds at full bias
+* with the mux open.
+.param clock={1/12.582912e6} edge=0.2n
+.param refresh_open={clock} feedback_open={2*clock} sample_open={3*clock} hold_close={4*clock}
+vsample sample 0 pwl(0 {vdd} {sample_open} {vdd} {sample_open + edge} 0)
+vfeedback feedback 0 pwl(0 {vdd} {feedback_open} {vdd} {feedback_open + edge} 0)
+vhold hold 0 pwl(0 0 {hold_close} 0 {hold_close + edge} {vdd})
+vrefresh refresh 0 pwl(0 {vdd} {refresh_open} {vdd} {refresh_open + edge} 0)
+vtransfer transfer 0 {vdd}
+vsel0 sel0 0 0
+vactive0 active0 0 {vdd}
+vactive1 active1 0 {vdd}
+vactive2 active2 0 {vdd}
+
+* KICK INTO X
+* 10 fC lands on each X through 50 fF in 1 ns, opposite on the two sides. Until S2 and the OTA
+* respond, the bottom plates follow X, which jumps by about 1 mV differential for each fC; a kick
+* of 50 fC or more drives the input pair out of its linear range and changes the ring.
+.param kick_charge=10f
+.param kick={hold_close + 2*clock}
+vstep step 0 pwl(0 0 {kick} 0 {kick + 1n} {kick_charge/50f})
 estep stepn 0 step 0 -1
 cstepp step xdut.xp 50f
 cstepn stepn xdut.xn 50f
-
-.options klu
-.tran 0.05n {kick + 1.5u} 0 0.2n
-
 vkick mark_kick 0 {kick}
 
+* The ring's last extrema are microvolts, so the run needs a far tighter tolerance than the
+* configuration's; this line comes after it and wins. Steps of 0.2 ns moved the ratio by 1 %.
+.options klu reltol=1e-6
+.tran 0.05n {kick + 100n} {kick - 30n} 0.1n
+
 .control
+set wr_singlescale
+set wr_vecnames
 save outp outn mark_kick
 run
 let output = v(outp) - v(outn)
-let kick = v(mark_kick)[0]
-let before_start = kick - 100e-9
-let final_start = kick + 1.2e-6
-let final_stop = kick + 1.5e-6
-meas tran before avg output from=$&before_start to=$&kick
-meas tran final avg output from=$&final_start to=$&final_stop
-meas tran highest max output from=$&kick to=$&final_stop
-meas tran lowest min output from=$&kick to=$&final_stop
-
-* The charge first lands on the output load through the hold capacitor, so the output jumps
-* the wrong way and the loop then pulls it through its final value. The first two excursions
-* from the final value are the spike and the swing past it, half a ring period apart.
-let size_mv = (final - before) * 1e3
-echo "step_mv = $&size_mv"
-let spike = max(abs(highest - final), abs(lowest - final))
-let swing = min(abs(highest - final), abs(lowest - final))
-let ratio = swing / spike
-let ratio_pct = ratio * 100
-echo "swing_pct = $&ratio_pct"
-
-* second-order reading: damping from the half-period ratio, then the phase margin of a loop
-* with that damping
-if ratio gt 1e-4
-  let logarithm = ln(ratio)
-  let damping = -logarithm / sqrt(pi^2 + logarithm^2)
-  let margin = 180/pi * atan(2*damping / sqrt(sqrt(1 + 4*damping^4) - 2*damping^2))
-  echo "step_phase_margin_deg = $&margin"
-else
-  echo "no swing past the final value: the step reads as a phase margin of 76 degrees or more"
-end
+let kick = v(mark_kick)
+wrdata ring.dat output kick
 quit
 .endc
 
