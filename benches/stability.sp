@@ -31,8 +31,10 @@ vcrefresh crefresh 0 0
 vctransfer ctransfer 0 1
 vcphi1 cphi1 0 0
 vcphi2 cphi2 0 1
+esel sel0 0 csel 0 {vdd}
+vcsel csel 0 1
 
-* INPUTS AT +FULL SCALE, 1 KOHM SOURCES
+* INPUTS, SET FROM .CONTROL, 1 KOHM SOURCES
 vsp sp 0 1.2
 vsn sn 0 0.6
 rsp sp inp 1k
@@ -49,7 +51,7 @@ xbias vdd 0 iref half hi hi hi ib ib1 ib2 vmid gotsam_bias
 vactive hi 0 {vdd}
 rib1 ib1 vdd 100k
 rib2 ib2 vdd 100k
-xmux vdd 0 outp outn vcm vcm vcm vcm vmp vmn vmid hi 0 0 gotsam_mux
+xmux vdd 0 outp outn vcm vcm vcm vcm vmp vmn vmid sel0 0 0 gotsam_mux
 xload vdd 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
 
 * PROBES
@@ -66,9 +68,9 @@ vcmi cmi 0 dc 0 ac 0
 
 * BENCH-ONLY DC PATHS
 * In hold, X and CMC connect only to capacitors and gates. Each output reaches its X through
-* 1 GOhm and the held full-scale value, and CMC is servoed through 1 GOhm to the level that puts
-* the output common mode on the input common mode. The servo senses through a 1 MOhm, 1 F filter,
-* so it acts at DC alone.
+* 1 GOhm and the held value, and CMC is servoed through 1 GOhm to the level that puts the output
+* common mode on the input common mode. The servo senses through a 1 MOhm, 1 F filter, so it
+* acts at DC alone. VM floats while the mux is open, so it is tied to VCM through 1 GOhm.
 vheldp heldp outp -0.3
 vheldn heldn outn 0.3
 rdcp heldp xps 1G
@@ -78,19 +80,26 @@ rsense ocm ocmf 1meg
 csense ocmf 0 1
 bservo servo 0 v = v(vbn) + 30*v(ocmf)
 rservo servo cmco 1G
+rvmp vmp vcm 1G
+rvmn vmn vcm 1G
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* configurations: sample with the CMFB in transfer or in refresh, hold without and with the modulator capacitor
-compose csamples values 1 1 0 0
-compose cholds values 0 0 1 1
-compose crefreshes values 0 1 0 0
-compose cloads values 0 0 0 1
+* configurations: sample with the CMFB in transfer or in refresh, hold without and with the
+* modulator capacitor, and hold with the mux open at -full scale, zero and +full scale
+compose csamples values 1 1 0 0 0 0 0
+compose cholds values 0 0 1 1 1 1 1
+compose crefreshes values 0 1 0 0 0 0 0
+compose cloads values 0 0 0 1 0 0 0
+compose cselects values 1 1 1 1 0 0 0
+* compose reads a minus sign between values as a subtraction, so -full scale is set afterwards
+compose clevels values 0.6 0.6 0.6 0.6 0 0 0.6
+let clevels[4] = -0.6
 let index = 0
 
-foreach config sample_transfer sample_refresh hold_open hold_load
+foreach config sample_transfer sample_refresh hold_open hold_load hold_mux_open_minus hold_mux_open_zero hold_mux_open_plus
   let value = csamples[index]
   alter vcsample dc = $&value
   alter vcfeedback dc = $&value
@@ -104,6 +113,16 @@ foreach config sample_transfer sample_refresh hold_open hold_load
   alter vcphi1 dc = $&value
   let value = 1 - cloads[index]
   alter vcphi2 dc = $&value
+  let value = cselects[index]
+  alter vcsel dc = $&value
+  let value = 0.9 + clevels[index]/2
+  alter vsp dc = $&value
+  let value = 0.9 - clevels[index]/2
+  alter vsn dc = $&value
+  let value = -clevels[index]/2
+  alter vheldp dc = $&value
+  let value = clevels[index]/2
+  alter vheldn dc = $&value
 
   op
   let ocm = 0.5*(v(outp) + v(outn)) - 0.5*(v(inp) + v(inn))
