@@ -156,12 +156,19 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
        ``signoff/pending``.
    * - D15
      - The hold phase margin of the schematic was thin, and the stability bench, which breaks the
-       loop inside the channel, cannot run on the extracted channel, where the fold nodes carry
-       more capacitance.
+       loop inside the channel, cannot run on the extracted channel, whose fold nodes were
+       expected to carry more capacitance. The first step check then read the feedthrough and
+       the first swing of a small step as a damping, which they are not, and the stability bench
+       never held the channel with the mux open.
      - medium
-     - The extracted channel also gets the overshoot of a small step in hold, read as a phase
-       margin, beside the schematic's figure from the same bench.
-     - Bench ``channel_step``, recorded in the note *Sign-off runs*.
+     - Row ``channel_ring`` judges the extracted channel's hold loop closed. A 10 fC kick in hold
+       with the mux open is read as the ratio of two successive ring extrema after the largest
+       excursion, which must lie a half period apart, and the ratio is at most 8.7 % (a
+       second-order loop with 60 degrees). The stability bench adds the hold with the mux open
+       at minus full scale, zero and plus full scale. Both are met without a circuit change.
+     - Row ``channel_ring`` (bench ``channel_step``, ``scripts/ring_ratio.py`` and its tests) and
+       rows ``stability_dm`` and ``stability_cm``; the notes *Sign-off runs* and *Reading a small
+       step in hold*.
    * - D16
      - An idle channel at hold bias loses about 0.1 V of output common mode, and the open native
        NMOS of its mux gate then leaked tens of nanoamps between VM and the channel. The current

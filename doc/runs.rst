@@ -220,45 +220,220 @@ in the run as an argument. The two configurations run side by side in ``make tes
 Small step in hold
 ------------------
 
-The stability bench breaks the loop inside the channel, so it runs on the schematic blocks
-even now that the channel is drawn. Bench ``channel_step`` (signoff/channel.toml, no row) gives
-the drawn channel a closed-loop check that needs no break: in hold, with the mux open, 10 fC is
-put on each X in opposite directions and the ratio of the second excursion of the output to the
-first is read as a damping and then as the phase margin of a second-order loop. It was run on
-2026-12-24 on the extraction and, with ``--schematic``, on the schematic, with the
-compensation capacitors at 1.0 pF. Each cell gives the ratio and the margin it reads as.
+The stability bench breaks the loop inside the channel, so it runs on the schematic blocks even
+now that the channel is drawn. Bench ``channel_step`` judges the drawn channel's hold loop closed,
+and row ``channel_ring`` of signoff/channel.toml holds it to at most 8.7 % on the extraction at
+every corner and both rates. The channel holds zero at full bias with the mux open, and 10 fC is
+put on each X in opposite directions through 50 fF in 1 ns. ``ring_ratio.py`` splits the
+differential output into lobes on either side of its final value and prints the largest lobe,
+with any before it, as feedthrough. The figure is the ratio of the extrema of the next two
+lobes. It is 0 where the first of them passes the final value by less than 1 % of the step or
+no second lobe follows. The two extrema must lie a half period apart within 25 %, the half
+period being the time between the crossings of the final value on either side of the first one,
+or the run fails. 8.7 % is the ring of a second-order loop with 60 degrees of phase margin
+(damping 0.614).
+
+The runs below were made with ``signoff sim`` on 2026-12-25, on a machine that ran other
+simulations at the same time. The loop-break figures are those of bench ``stability`` in the
+hold with the mux open at zero input, from the schematic blocks.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner and rate
-     - Schematic
-     - Extracted
+     - Extracted: ring extrema after the feedthrough, ratio
+     - Schematic: ratio
+     - Loop break, schematic: margin, crossover
    * - tt, rate 0
-     - 12.0 %, 56.4 deg
-     - 3.7 %, 66.4 deg
+     - -0.243 and +0.0103 mV, 4.25 %
+     - 5.34 %
+     - 68.5 deg, 83 MHz
    * - ss_cold, rate 0
-     - 25.9 %, 42.6 deg
-     - 13.1 %, 55.2 deg
+     - -0.791 and +0.0615 mV, 7.77 %
+     - 11.43 %
+     - 67.9 deg, 101 MHz
    * - ff_hot, rate 0
-     - 5.8 %, 63.6 deg
-     - 1.5 %, 69.9 deg
+     - -0.108 mV and no second lobe, 0
+     - 0.86 %
+     - 66.5 deg, 72 MHz
    * - tt, rate 1
-     - 0.9 %, 71.1 deg
-     - no second excursion
+     - no swing past the final value, 0
+     - 0.25 %
+     - 68.1 deg, 47 MHz
    * - ss_cold, rate 1
-     - 3.2 %, 67.1 deg
-     - no second excursion
+     - no swing past the final value, 0
+     - no reading (extrema 4.30 ns apart, half period 3.44 ns)
+     - 70.3 deg, 56 MHz
    * - ff_hot, rate 1
-     - 1.3 %, 70.3 deg
-     - 0.1 %, 73.9 deg
+     - 0.34 % of the step past the final value, 0
+     - 0.87 %
+     - 66.7 deg, 41 MHz
 
-The extracted channel rings less than its schematic in every case. The OTA's layout puts
-about half of the schematic's junction area on the fold nodes, which is the likely reason. The
-readings are well below the loop margins of the stability bench (at least 62.9 deg at every
-corner and crossing), because the injected charge first lands on the output load and the
-response is not that of a second-order loop, so only the comparison between the two columns
-is used here. The stability figure in the table of results stays the schematic's.
+The row is met, at 7.77 % at worst (ss_cold, rate 0). Each run took 10.6 to 11.5 s (67 s for
+the six, from ``scripts/run_times.py``), against 2.8 minutes for one run of the bench as it was
+before.
+
+Reading of the earlier check
+    The bench used to read the ratio of the second excursion from the final value to the first as
+    a damping, and at ss_cold and rate 0 it gave 13.1 % (55.2 degrees) on the extraction and
+    25.9 % (42.6 degrees) on the schematic. Those two excursions are the feedthrough and the first
+    swing of the ring. The kick lands on X,
+    and until S2 and the OTA respond the bottom plates follow X through the hold pair, so the
+    output is first pulled the wrong way through S2 (about 3.6 times the step, 1 ns after the
+    kick). The loop then pulls it past its final value. On the extraction at ss_cold and rate 0
+    the two are 2.2 ns apart, where the ring's half period is 3.4 to 3.7 ns, so their ratio is no
+    damping. The charge does not first land on the output load, as this note said before.
+
+Phase margin against the ring
+    At ss_cold and rate 0 on the schematic the loop-break bench gives 67.9 degrees and the ring
+    reads 11.4 %, which a second-order loop would have at about 57 degrees. Both benches simulate
+    the same loop. We fitted, once and with a script that is not part of the project, damped
+    exponentials to each saved step response from 2.5 ns after the kick, and a rational function
+    to each loop gain that the loop-break bench wrote, whose roots of 1 + T give the closed-loop
+    poles. The two agree within 0.015 in damping and 7 % in ring frequency at all six cases:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner and rate
+         - From the loop gain, schematic
+         - From the step, schematic
+         - From the step, extracted
+       * - tt, rate 0
+         - 0.687, 153 MHz
+         - 0.700, 146 MHz
+         - 0.812, 103 MHz
+       * - ss_cold, rate 0
+         - 0.583, 188 MHz
+         - 0.598, 180 MHz
+         - 0.721, 135 MHz
+       * - ff_hot, rate 0
+         - 0.806, 101 MHz
+         - 0.819, 94 MHz
+         - 0.907, 54 MHz
+       * - tt, rate 1
+         - 0.880, 50 MHz
+         - 0.888, 47 MHz
+         - 0.968, 27 MHz
+       * - ss_cold, rate 1
+         - 0.742, 100 MHz
+         - 0.755, 96 MHz
+         - 0.845, 70 MHz
+       * - ff_hot, rate 1
+         - 0.824, 47 MHz
+         - 0.835, 44 MHz
+         - 0.923, 27 MHz
+
+    The hold loop is not second order. At ss_cold and rate 0 it crosses over at 101 MHz, but its
+    phase is -142 degrees at twice that frequency, so the closed loop rings near 190 MHz with a
+    damping of 0.58 that the 68 degrees at the crossover do not show. The sensitivity peak of the
+    loop gain, the largest of 1 / (1 + T), is highest where the ring is (3.7 dB at ss_cold and
+    rate 0, against 2.7 to 3.2 dB elsewhere). The loop-break figure stays the stability row's,
+    and the ring row adds the closed loop of the extraction, whose damping is 0.08 to 0.12 higher
+    than the schematic's.
+
+Slow pole in the reading
+    The closed loop also has a real pole with a time constant of 5 to 7.5 ns at ss_cold, which
+    carries 2.5 to 18 % of the step 2.5 ns after the kick in the fits. Its lobe lies on the side
+    of the feedthrough, so it adds to the second ring extremum. On the extraction at ss_cold and rate 0 the ring alone has a ratio of
+    3.8 % (damping 0.721) where the reading gives 7.77 %. A slow pole on the other side would
+    hide part of a ring instead. At tt and ff_hot and rate 0 the response is within 0.01 % of the
+    step of its final value from 15 ns after the kick. On the schematic at ss_cold and rate 1 the slow
+    pole carries the second lobe to 4.30 ns after the first, against a half period of 3.44 ns, so
+    that run gives no reading. That case is not a row.
+
+Kick size and tolerance
+    The kick of 100 fC that the plan asked for drives X 102 mV apart before S2 and the OTA catch
+    up, against 10 mV for 10 fC, beyond the linear range of the input pair, and the output common
+    mode moves by 3.5 mV against 0.043 mV. The ratio then grows with the kick, on the extraction
+    at ss_cold and rate 0:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Kick
+         - Step
+         - Ring extrema after the feedthrough
+         - Ratio
+       * - 2.5 fC
+         - -0.428 mV
+         - -0.199 and +0.0154 mV
+         - 7.75 %
+       * - 10 fC
+         - -1.713 mV
+         - -0.791 and +0.0615 mV
+         - 7.77 %
+       * - 50 fC
+         - -8.565 mV
+         - -3.281 and +0.316 mV
+         - 9.62 %
+       * - 100 fC
+         - -17.13 mV
+         - -3.211 and +0.695 mV
+         - 21.6 %
+
+    At tt and rate 0, 2.5 fC gives 4.21 % against 4.25 %. The kick stays at 10 fC. With the
+    earlier bench at 10 fC the extrema were +6.090, -0.797 and +0.0627 mV at reltol 1e-4 and
+    +6.093, -0.797 and +0.0627 mV at 1e-6, so numerical noise did not cause the difference
+    between the 10 fC and 100 fC readings; the input pair's range did. The bench runs at reltol
+    1e-6 all the same, since its smallest extrema are 10 uV. Its own ``.options`` line follows
+    the configuration's in the deck that signoff writes, and the run log of a copy that printed
+    the options showed 1e-06. A largest step of 0.2, 0.1 and 0.05 ns gave 7.87, 7.81 and 7.79 %
+    at ss_cold and rate 0 on a form of the bench with 16 clocks of sample window, and 0.1 ns is
+    kept.
+
+Shorter run
+    The bench used to run a test-length frame, a sample window and 2 us of hold before the kick,
+    18.9 us in all. It now starts from an operating point with both CMFB switch pairs closed and
+    kicks 0.48 us later, and it ends 100 ns after the kick. From 60 ns after the kick every run
+    was within 0.002 % of the step of its final value. With the same kick, tolerance and step, the earlier warm-up
+    gave 7.80 % at ss_cold and rate 0 against 7.77 % (and 0 against 0 at rate 1), in 389 s
+    against 11 s. Ending 150 ns after the kick moved no figure by more than 0.0003 points.
+
+Hold with the mux open
+    The loop-break bench now drives SEL0 from a source and adds the hold with the mux open at
+    minus full scale, zero and plus full scale. With the mux open the margin is 0.3 to 1.0
+    degrees below the hold with the mux closed and the modulator capacitor off, and the input
+    level moves it by 0.1 degrees at most:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner and rate
+         - Mux closed, load off
+         - Mux open, -full scale, zero, +full scale
+       * - tt, rate 0
+         - 68.8 deg
+         - 68.4, 68.5, 68.4 deg
+       * - ss_cold, rate 0
+         - 68.4 deg
+         - 67.9, 67.9, 67.9 deg
+       * - ff_hot, rate 0
+         - 67.3 deg
+         - 66.6, 66.5, 66.6 deg
+       * - tt, rate 1
+         - 68.6 deg
+         - 68.1, 68.1, 68.1 deg
+       * - ss_cold, rate 1
+         - 70.7 deg
+         - 70.2, 70.3, 70.2 deg
+       * - ff_hot, rate 1
+         - 67.7 deg
+         - 66.8, 66.7, 66.8 deg
+
+    The differential row's worst is now 66.5 degrees (ff_hot, rate 0), and the common-mode
+    margin in the new cases is at least 82.8 degrees. Each stability run took 9 to 12 s. Both
+    benches hold the channel at full bias. Channels 1 and 2 spend most of the hold at hold bias
+    with the mux open. A copy of the loop-break bench with every channel at hold bias, run once
+    at rate 0 and not part of the project, gave 66.7 to 70.4 degrees and sensitivity peaks of 2.5
+    to 2.7 dB, against 2.9 to 3.7 dB at full bias, so hold bias is not the worse case.
+
+No change to the circuit
+    The row is met with 0.93 points to spare, and the ring at its worst case has a damping of
+    0.72 by the fit. A copy of the schematic with S2 at 8 um rather than 4 um moved the pair at
+    ss_cold and rate 0 from a damping of 0.598 at 180 MHz to 0.613 at 200 MHz, so S2 does not set
+    the ring, and S2 was left as it is. That copy's step gave no reading, since a real pole of
+    1.8 ns then carried a third of the step.
 
 Continuous integration with the drawn channel
 ---------------------------------------------

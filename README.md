@@ -95,9 +95,13 @@ stretch row*).
 | Routed sequencer, hold slack with a 5 % derate | 0 ns min | 0.195 ns | fast Liberty (0.519 ns slow) | flow | routed | met |
 | Routed sequencer, violations after detailed routing | 0 | 0 | sky130hd | flow | routed | met |
 
-The stability bench breaks each loop inside the channel, so it runs on the schematic blocks;
-the drawn channel's closed-loop check (the overshoot of a small step in hold, bench
-`channel_step`) is recorded beside the schematic's in the note *Sign-off runs*. The skew row
+The stability bench breaks each loop inside the channel, so it runs on the schematic blocks.
+Since that CI run it also holds the channel with the mux open at three input levels, which puts
+its worst differential margin at 66.5 deg (ff_hot, rate 0), and signoff/channel.toml has a row
+of its own, `channel_ring`, that judges the drawn channel's hold loop closed: the ratio of two
+successive ring extrema after a small step in hold, at most 8.7 %, the ring of a second-order
+loop with 60 degrees. It reads 7.77 % at worst (ss_cold, rate 0, extracted). Both figures come
+from `signoff sim` runs recorded in the note *Sign-off runs*, not from a CI run. The skew row
 runs without mismatch, so its figure is the skew of the three channels at minus full scale,
 zero and plus full scale, with the phase lines' estimated resistance; it is 0.075 ns at tt and
 0.147 ns at ff_hot. The crossings of the ranges outside the locked corners (`make crossings`)
