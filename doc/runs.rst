@@ -227,10 +227,10 @@ every corner and both rates. The channel holds zero at full bias with the mux op
 put on each X in opposite directions through 50 fF in 1 ns. ``ring_ratio.py`` splits the
 differential output into lobes on either side of its final value and prints the largest lobe,
 with any before it, as feedthrough. The figure is the ratio of the extrema of the next two
-lobes. It is 0 where the first of them passes the final value by less than 1 % of the step or
-no second lobe follows. The two extrema must lie a half period apart within 25 %, the half
-period being the time between the crossings of the final value on either side of the first one,
-or the run fails. 8.7 % is the ring of a second-order loop with 60 degrees of phase margin
+lobes. It is 0 where no lobe after the largest passes the final value by 1 % of the step, or
+where the first of them has no second. The run fails where the first is under 1 % and a later one
+is not, or where the two extrema do not lie a half period apart within 25 %, the half period
+being the time between the crossings of the final value on either side of the first one. 8.7 % is the ring of a second-order loop with 60 degrees of phase margin
 (damping 0.614).
 
 The runs below were made with ``signoff sim`` on 2026-12-25, on a machine that ran other

@@ -86,12 +86,15 @@ def measure(data):
         report.append(f"feedthrough {lobe.value * 1e3:+.4f} mV at {(lobe.time - kick) * 1e9:.2f} ns after the kick")
     ring = found[biggest + 1:biggest + 3]
 
-    if not ring or abs(ring[0].value) < THRESHOLD * abs(step):
-        swing = abs(ring[0].value) if ring else 0.0
+    swing = max([abs(lobe.value) for lobe in found[biggest + 1:]], default=0.0)
+    if swing < THRESHOLD * abs(step):
         report.append(f"no ring: the response passes its final value by {100 * swing / abs(step):.3f} % of the step "
                       f"at most, under {100 * THRESHOLD:.0f} %")
         return 0.0, report
     first = ring[0]
+    if abs(first.value) < THRESHOLD * abs(step):
+        raise waves.WaveError(f"the first swing past the final value is {first.value * 1e3:+.4g} mV and a later one is "
+                              f"{swing * 1e3:.4g} mV, so the response is no decaying ring")
     if len(ring) < 2:
         report.append(f"no ring: one swing of {first.value * 1e3:+.4f} mV past the final value, and none after it")
         return 0.0, report

@@ -89,6 +89,13 @@ def test_a_swing_under_one_percent_of_the_step_reads_zero(tmp_path, capsys, over
     assert ratio(capsys) == pytest.approx(reading, abs=0.02)
 
 
+def test_a_later_swing_larger_than_the_first_fails(tmp_path):
+    def after(t):
+        return 1 - numpy.exp(-t / 0.5e-9) + spike(numpy.maximum(t - 5e-9, 0), 0.005) - spike(numpy.maximum(t - 9e-9, 0), 0.03)
+    path = make(tmp_path / "ring.dat", after)
+    assert ring_ratio.main(["x", str(path)]) == 1
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_feedthrough_spike_ahead_of_a_ring(tmp_path, capsys, sign):
     """The spike goes the wrong way, as the kick through the hold pair does, and is printed apart."""

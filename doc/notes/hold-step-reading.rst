@@ -23,8 +23,8 @@ Fix
 ``scripts/ring_ratio.py`` prints the largest lobe of the response, and any before it, as
 feedthrough, and takes the ratio of the extrema of the next two lobes. They must lie a half
 period apart within 25 %, the half period being the time between the crossings of the final
-value on either side of the first, or the run fails. The ratio is 0 where the first of them
-passes the final value by less than 1 % of the step. Row ``channel_ring`` holds it to 8.7 % on
+value on either side of the first, or the run fails. The ratio is 0 where the response after
+the largest lobe passes its final value by less than 1 % of the step. Row ``channel_ring`` holds it to 8.7 % on
 the extraction, which reads 7.77 % at worst.
 
 The reading is taken from the final value, so the slow real pole of the closed loop at ss_cold
