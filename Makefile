@@ -25,12 +25,19 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# DRAWN CHANNEL
-build/layout/gotsam_channel.gds: $(wildcard layout/*.tcl)
+# DRAWN CHANNEL AND ITS MERGED EXTRACTION
+# The GDS is removed again when the extraction or its check fails, so that make retries both.
+MERGE_SCRIPTS := scripts/netlist.py scripts/merge_fingers.py scripts/check_merge.py
+
+build/layout/gotsam_channel.gds: $(wildcard layout/*.tcl) $(MERGE_SCRIPTS)
 	@mkdir -p $(@D)
-	@rm -f $@
+	@rm -f $@ build/layout/gotsam_channel.*.spice
 	$(MAGIC) layout/gotsam_channel.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@
+	$(MAGIC) layout/gotsam_channel_extract.tcl > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; rm -f $@; exit 1; }
+	python3 scripts/merge_fingers.py build/layout/gotsam_channel.magic_merged.spice build/layout/gotsam_channel.fingers.spice \
+		build/layout/gotsam_channel.merged.spice || { rm -f $@; exit 1; }
+	python3 scripts/check_merge.py build/layout/gotsam_channel.merged.spice build/layout/gotsam_channel.fingers.spice || { rm -f $@; exit 1; }
 
 layout: build/layout/gotsam_channel.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/channel_layout.png

@@ -128,7 +128,7 @@ proc gotsam_channel::draw {} {
     # BOTTOM PLATES
     # Both leave the right edge of the hold pair, come down right of the switches and
     # cross them on metal4 to the pins on their left edge.
-    foreach port_y {4.0 136.0} b_x {91.0 93.0} pin_y {10.5 14.48} {
+    foreach name {BN BP} port_y {4.0 136.0} b_x {91.0 93.0} pin_y {10.5 14.48} {
         set b_x [expr {$sw_x + $b_x}]
         set from_x [expr {$hold_x + 141.84}]
         set from_y [expr {$hold_y + $port_y}]
@@ -141,6 +141,7 @@ proc gotsam_channel::draw {} {
         }
         hwire $to_x $b_x $to_y 1.0
         stack $to_x $to_y
+        tag $name metal4 [expr {$from_x + 2.0}] $from_y
     }
 
     # OTA AND CMFB PINS
