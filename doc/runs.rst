@@ -410,3 +410,176 @@ The flow uses two cores, so its CPU time is about twice the figure below.
 The fault runs are not in the table. The frame and sample_error runs took 10 to 13 % longer
 than at 55cc2e1. The likely cause is that more runs than cores were active while the model
 bench and the flow ran beside them, which was not measured.
+
+Merged extraction of the drawn channel
+--------------------------------------
+
+The layout step (the make rule of build/layout/gotsam_channel.gds, which ``make`` runs) reads
+the GDS back into Magic, flattens it as signoff's own extraction does, and extracts it twice:
+with one device a finger (237 transistors) and with ``ext2spice merge aggressive`` (87
+transistors). Both keep the 22 cap_mim_m3_1 units, the two resistors and the 459 wiring
+capacitors, 3128 fF in all, which is the figure that signoff's extraction gives for Magic's own
+netlist. ``scripts/merge_fingers.py`` writes each merged MOS with m and mult both equal to its
+number of fingers, so that the kit's models draw the spread of its whole area, and shares out
+the junctions of its fingers (the note *Junction areas of Magic's merged fingers*).
+``scripts/check_merge.py`` then compares every merged device with the fingers that it replaces
+(width, length, l w mult, and the junction area and perimeter on each node) and fails the build
+on any difference. Both configurations name the result as the channel's ``extracted``.
+
+signoff simulates a project's own extraction as written and does not give its nets the
+schematic's names. Magic names a net after a label in the top cell, so every net that a bench
+probes must carry one: XP, XN, CMC and VBN were labelled already, and BP and BN are now labelled
+on their metal4 runs beside the hold pair. Other inner nets keep Magic's names
+(a_4613_12820#), which no bench probes.
+
+signoff accepted the file on 2026-12-25:
+
+- ``signoff extract signoff/channel.toml`` wrote build/extracted/gotsam_channel.spice, headed
+  "extracted by the project", with 111 devices.
+- ``signoff run signoff/channel.toml --only drc,lvs,pex`` printed PASS for pex ("3128 fF and 0
+  resistors of wiring"), lvs ("110 devices and 13 ports match") and drc ("no violation").
+- ``--only faults`` printed that crossed_x_taps was "caught by lvs:gotsam_channel", with xp and
+  xn wired differently in the layout. Its build remakes the merged netlist, and in a copy of
+  the tree with the fault applied, pex also refused that netlist as "not an extraction of this
+  cell".
+
+The runs below were made with ``signoff sim`` on 2026-12-25, with the bias block and the mux
+from their SPICE netlists and three channels from either extraction. Runs on Magic's own
+extraction used a copy of signoff/gotsam.toml in build/ without the ``extracted`` line, except
+where the table names the sign-off run of commit 79d93cb, which simulates Magic's extraction.
+
+Cost
+~~~~
+
+Each time is the user CPU time that ``/usr/bin/time`` reported for one ``signoff sim`` command
+with ``-j 1`` and a single ngspice run, which includes under 5 s of signoff's own work. The two
+runs of each bench ran side by side on the 8-core machine while other simulations were running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Magic's extraction
+     - Merged
+     - Ratio
+   * - frame, tt, full scale, rate 0
+     - 1058 s
+     - 370 s
+     - 2.86
+   * - sample_error, tt, rate 0, nominal
+     - 111 s
+     - 48 s
+     - 2.31
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and case
+     - Magic's extraction, channels 0, 1, 2
+     - Merged, channels 0, 1, 2
+     - Largest difference
+   * - frame, tt, full scale, rate 0
+     - 0.104854, 0.143516, 0.029334 mV
+     - 0.104848, 0.143508, 0.029340 mV
+     - 0.008 uV
+   * - sample_error, tt, rate 0
+     - 0.1477, 0.00170596, 0.1512 mV
+     - 0.1477, 0.00170216, 0.1512 mV
+     - 0.004 uV
+   * - sample_error, ff_hot, rate 1 (Magic's from the run of 79d93cb)
+     - 0.2608, 0.00230777, 0.2676 mV
+     - 0.2608, 0.00230777, 0.2676 mV
+     - none in the printed digits
+   * - settling, ss_cold, rate 1 (Magic's from the run of 79d93cb)
+     - 0.117828, 0.114229, 0.117907 mV
+     - 0.117558, 0.114236, 0.117709 mV
+     - 0.27 uV
+
+The sample_error deck prints four digits, so its larger figures are compared to 0.1 uV. Every
+figure is within 5 uV of Magic's. The merged settling run took 416 s of user time.
+
+OTA offset over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``ota_offset`` holds one channel in sample with S3 closed and the CMFB switches open,
+with a bench-only servo on CMC, and prints the differential output of its operating point as
+offset_mv. The outputs close the loop onto X, so this is the OTA's input-referred offset. It
+sees every multi-finger device of the OTA, which the sampled-value error does not, because the
+double sampling removes the offset. ``signoff sim`` runs seeds only for rows that have samples
+and refuses ``--samples 1``, so benches/ota_offset.toml adds the bench and a stretch row of 30
+samples at tt to signoff/gotsam.toml, outside signoff/ so that CI does not run it. It was run as
+``signoff sim benches/ota_offset.toml ota_offset --samples 30`` and with 300.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seeds
+     - Magic's extraction, sigma
+     - Merged, sigma
+     - Ratio
+   * - 1 to 30
+     - 0.878 mV
+     - 1.114 mV
+     - 1.27
+   * - 1 to 300
+     - 0.928 mV
+     - 0.994 mV
+     - 1.07
+
+The 30 seeds miss the 25 % that the comparison allows. The netlist gives no cause: the check
+of the layout step passes, and in ngspice one kit device with m = 16 and mult = 16 carries 16.00
+times the current of one finger. The draws of the two netlists cannot be paired, because their devices differ in number and order,
+and a sigma from 30 seeds scatters widely: over the ten runs of 30 seeds in the 300, it ranged
+from 0.751 to 1.161 mV on Magic's extraction alone and from 0.789 to 1.155 mV on the merged
+one, and the ratio of each pair ranged from 0.78 to 1.42. For two sets of 30 draws from the
+same Gaussian, 95 % of the ratios of their sigmas lie between 0.69 and 1.45, and 18 % fall
+outside 0.75 to 1.25 (200,000 trials with NumPy). With 300 seeds that range is 0.89 to 1.12,
+and the ratio of 1.07 lies inside it. The means were 0.089 and -0.017 mV. The merged netlist
+therefore shows the spread of Magic's within what 300 seeds can resolve, while the 30-seed
+comparison, taken alone, is not met.
+
+PSRR over mismatch
+~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/gotsam.toml psrr`` ran the psrr row with its 8 samples at each corner
+and rate (48 runs), on each netlist. Each case has 24 figures (8 samples, 3 channels). The rms
+column is the rms of the supply gain over those 24, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and rate
+     - Magic's extraction, worst and rms
+     - Merged, worst and rms
+   * - tt, rate 0
+     - 73.05 dB, 77.87 dB
+     - 72.67 dB, 77.61 dB
+   * - tt, rate 1
+     - 74.31 dB, 79.10 dB
+     - 73.87 dB, 78.83 dB
+   * - ss_cold, rate 0
+     - 68.93 dB, 73.99 dB
+     - 67.49 dB, 72.71 dB
+   * - ss_cold, rate 1
+     - 71.51 dB, 76.53 dB
+     - 70.38 dB, 75.76 dB
+   * - ff_hot, rate 0
+     - 75.82 dB, 79.62 dB
+     - 75.45 dB, 79.60 dB
+   * - ff_hot, rate 1
+     - 78.21 dB, 81.10 dB
+     - 77.66 dB, 81.11 dB
+
+The row's worst is 68.93 dB on Magic's extraction, as in CI, and 67.49 dB on the merged one,
+both against 60 dB. Over all 144 figures the rms gain is 77.39 and 76.67 dB, 8.6 % apart in
+amplitude. The merged runs took 102 s of user time in all and Magic's 223 s.
+
+Model at tt
+~~~~~~~~~~~
+
+``signoff sim signoff/gotsam.toml model --corner tt`` ran on the merged netlist in 292 s of user
+time. Its noise deck probes BP and BN through the new labels. It gave sndr_db of 79.02, 78.88
+and 78.74 dB and agreement_mv of at most 0.00019, against 78.7 dB at tt in the CI run at 1ceae33.
