@@ -1,6 +1,6 @@
-* Channel phases: four test-length frames cut after slot 0, modulator not clocked
+* Channel phases: three test-length frames cut after slot 0, modulator not clocked
 * Typed out by scripts/phases.py; edit that script, not this file.
-.param phases_end=2.643132e-05
+.param phases_end=2.007349e-05
 .param sample_instant_0=4.020269e-06
 .param hold_start_0=4.179214e-06
 .param conversion_start_0_0=4.814697e-06
@@ -13,31 +13,23 @@
 .param hold_start_2=1.689487e-05
 .param conversion_start_2_0=1.753035e-05
 .param slot_end_2_0=2.003375e-05
-.param sample_instant_3=2.309375e-05
-.param hold_start_3=2.325270e-05
-.param conversion_start_3_0=2.388818e-05
-.param slot_end_3_0=2.639158e-05
 vsample sample 0 pwl(
 + 0 0 1.079773e-06 0 1.079973e-06 {vdd} 4.099742e-06 {vdd} 4.099942e-06 0 7.437602e-06 0
 + 7.437802e-06 {vdd} 1.045757e-05 {vdd} 1.045777e-05 0 1.379543e-05 0 1.379563e-05 {vdd}
-+ 1.681540e-05 {vdd} 1.681560e-05 0 2.015326e-05 0 2.015346e-05 {vdd} 2.317323e-05 {vdd}
-+ 2.317343e-05 0
++ 1.681540e-05 {vdd} 1.681560e-05 0
 + )
 vfeedback feedback 0 pwl(
 + 0 0 1.079773e-06 0 1.079973e-06 {vdd} 4.020269e-06 {vdd} 4.020469e-06 0 7.437602e-06 0
 + 7.437802e-06 {vdd} 1.037810e-05 {vdd} 1.037830e-05 0 1.379543e-05 0 1.379563e-05 {vdd}
-+ 1.673593e-05 {vdd} 1.673613e-05 0 2.015326e-05 0 2.015346e-05 {vdd} 2.309375e-05 {vdd}
-+ 2.309395e-05 0
++ 1.673593e-05 {vdd} 1.673613e-05 0
 + )
 vhold hold 0 pwl(
 + 0 0 4.179214e-06 0 4.179414e-06 {vdd} 7.358129e-06 {vdd} 7.358329e-06 0 1.053704e-05 0
 + 1.053724e-05 {vdd} 1.371596e-05 {vdd} 1.371616e-05 0 1.689487e-05 0 1.689507e-05 {vdd}
-+ 2.007379e-05 {vdd} 2.007399e-05 0 2.325270e-05 0 2.325290e-05 {vdd}
 + )
 vsel0 sel0 0 pwl(
 + 0 0 4.258687e-06 0 4.258887e-06 {vdd} 7.358129e-06 {vdd} 7.358329e-06 0 1.061652e-05 0
 + 1.061672e-05 {vdd} 1.371596e-05 {vdd} 1.371616e-05 0 1.697434e-05 0 1.697454e-05 {vdd}
-+ 2.007379e-05 {vdd} 2.007399e-05 0 2.333217e-05 0 2.333237e-05 {vdd}
 + )
 vsel1 sel1 0 pwl(
 + 0 0
@@ -51,14 +43,12 @@ vactive0 active0 0 pwl(
 vactive1 active1 0 pwl(
 + 0 0 1.000300e-06 0 1.000500e-06 {vdd} 4.179214e-06 {vdd} 4.179414e-06 0 6.086563e-06 0
 + 6.086763e-06 {vdd} 1.053704e-05 {vdd} 1.053724e-05 0 1.244439e-05 0 1.244459e-05 {vdd}
-+ 1.689487e-05 {vdd} 1.689507e-05 0 1.880222e-05 0 1.880242e-05 {vdd} 2.325270e-05 {vdd}
-+ 2.325290e-05 0 2.516005e-05 0 2.516025e-05 {vdd}
++ 1.689487e-05 {vdd} 1.689507e-05 0 1.880222e-05 0 1.880242e-05 {vdd}
 + )
 vactive2 active2 0 pwl(
 + 0 0 1.000300e-06 0 1.000500e-06 {vdd} 4.179214e-06 {vdd} 4.179414e-06 0 7.358129e-06 0
 + 7.358329e-06 {vdd} 1.053704e-05 {vdd} 1.053724e-05 0 1.371596e-05 0 1.371616e-05 {vdd}
-+ 1.689487e-05 {vdd} 1.689507e-05 0 2.007379e-05 0 2.007399e-05 {vdd} 2.325270e-05 {vdd}
-+ 2.325290e-05 0
++ 1.689487e-05 {vdd} 1.689507e-05 0
 + )
 vrefresh refresh 0 pwl(
 + 0 0 1.079773e-06 0 1.079973e-06 {vdd} 1.159246e-06 {vdd} 1.159446e-06 0 1.397664e-06 0
@@ -82,14 +72,7 @@ vrefresh refresh 0 pwl(
 + 1.514647e-05 {vdd} 1.514667e-05 0 1.538489e-05 0 1.538509e-05 {vdd} 1.546436e-05 {vdd}
 + 1.546456e-05 0 1.570278e-05 0 1.570298e-05 {vdd} 1.578225e-05 {vdd} 1.578245e-05 0
 + 1.602067e-05 0 1.602087e-05 {vdd} 1.610014e-05 {vdd} 1.610034e-05 0 1.633856e-05 0
-+ 1.633876e-05 {vdd} 1.641803e-05 {vdd} 1.641823e-05 0 2.015326e-05 0 2.015346e-05 {vdd}
-+ 2.023273e-05 {vdd} 2.023293e-05 0 2.047115e-05 0 2.047135e-05 {vdd} 2.055062e-05 {vdd}
-+ 2.055082e-05 0 2.078904e-05 0 2.078924e-05 {vdd} 2.086851e-05 {vdd} 2.086871e-05 0
-+ 2.110693e-05 0 2.110713e-05 {vdd} 2.118641e-05 {vdd} 2.118661e-05 0 2.142482e-05 0
-+ 2.142502e-05 {vdd} 2.150430e-05 {vdd} 2.150450e-05 0 2.174272e-05 0 2.174292e-05 {vdd}
-+ 2.182219e-05 {vdd} 2.182239e-05 0 2.206061e-05 0 2.206081e-05 {vdd} 2.214008e-05 {vdd}
-+ 2.214028e-05 0 2.237850e-05 0 2.237870e-05 {vdd} 2.245797e-05 {vdd} 2.245817e-05 0
-+ 2.269639e-05 0 2.269659e-05 {vdd} 2.277586e-05 {vdd} 2.277606e-05 0
++ 1.633876e-05 {vdd} 1.641803e-05 {vdd} 1.641823e-05 0
 + )
 vtransfer transfer 0 pwl(
 + 0 0 1.238719e-06 0 1.238919e-06 {vdd} 1.318191e-06 {vdd} 1.318391e-06 0 1.556610e-06 0
@@ -113,18 +96,10 @@ vtransfer transfer 0 pwl(
 + 1.530541e-05 {vdd} 1.530561e-05 0 1.554383e-05 0 1.554403e-05 {vdd} 1.562331e-05 {vdd}
 + 1.562351e-05 0 1.586172e-05 0 1.586192e-05 {vdd} 1.594120e-05 {vdd} 1.594140e-05 0
 + 1.617962e-05 0 1.617982e-05 {vdd} 1.625909e-05 {vdd} 1.625929e-05 0 1.705382e-05 0
-+ 1.705402e-05 {vdd} 2.007379e-05 {vdd} 2.007399e-05 0 2.031220e-05 0 2.031240e-05 {vdd}
-+ 2.039168e-05 {vdd} 2.039188e-05 0 2.063010e-05 0 2.063030e-05 {vdd} 2.070957e-05 {vdd}
-+ 2.070977e-05 0 2.094799e-05 0 2.094819e-05 {vdd} 2.102746e-05 {vdd} 2.102766e-05 0
-+ 2.126588e-05 0 2.126608e-05 {vdd} 2.134535e-05 {vdd} 2.134555e-05 0 2.158377e-05 0
-+ 2.158397e-05 {vdd} 2.166324e-05 {vdd} 2.166344e-05 0 2.190166e-05 0 2.190186e-05 {vdd}
-+ 2.198113e-05 {vdd} 2.198133e-05 0 2.221955e-05 0 2.221975e-05 {vdd} 2.229903e-05 {vdd}
-+ 2.229923e-05 0 2.253744e-05 0 2.253764e-05 {vdd} 2.261692e-05 {vdd} 2.261712e-05 0
-+ 2.341165e-05 0 2.341185e-05 {vdd}
++ 1.705402e-05 {vdd}
 + )
 vmod_reset mod_reset 0 pwl(
 + 0 0 1.000300e-06 0 1.000500e-06 {vdd} 4.814997e-06 {vdd} 4.815197e-06 0 7.358129e-06 0
 + 7.358329e-06 {vdd} 1.117283e-05 {vdd} 1.117303e-05 0 1.371596e-05 0 1.371616e-05 {vdd}
-+ 1.753065e-05 {vdd} 1.753085e-05 0 2.007379e-05 0 2.007399e-05 {vdd} 2.388848e-05 {vdd}
-+ 2.388868e-05 0
++ 1.753065e-05 {vdd} 1.753085e-05 0
 + )

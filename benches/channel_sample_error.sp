@@ -16,11 +16,10 @@ vhalf half 0 {rate*vdd}
 vcm vcm 0 0.9
 
 * INPUT LEVELS, ONE A FRAME
-* The first frame warms the channel up at +full scale; then +full scale, zero and -full scale
-* are sampled in turn. Each level changes as the previous slot ends, at the start of its
-* sample window.
+* +full scale, zero and -full scale are sampled in turn. Each level changes as the previous
+* slot ends, at the start of its sample window.
 .param level1=0.6 level2=0 level3=-0.6
-.param change2={slot_end_1_0 + 50n} change3={slot_end_2_0 + 50n}
+.param change2={slot_end_0_0 + 50n} change3={slot_end_1_0 + 50n}
 vsp sp 0 pwl(0 {0.9 + level1/2} {change2} {0.9 + level1/2} {change2 + 100n} {0.9 + level2/2}
 + {change3} {0.9 + level2/2} {change3 + 100n} {0.9 + level3/2})
 vsn sn 0 pwl(0 {0.9 - level1/2} {change2} {0.9 - level1/2} {change2 + 100n} {0.9 - level2/2}
@@ -35,15 +34,15 @@ rsn sn inn 1k
 .tran 0.5n {phases_end} 0 2n
 
 * window ends, read back in .control
-vend1 end1 0 {slot_end_1_0}
-vend2 end2 0 {slot_end_2_0}
-vend3 end3 0 {slot_end_3_0}
+vend1 end1 0 {slot_end_0_0}
+vend2 end2 0 {slot_end_1_0}
+vend3 end3 0 {slot_end_2_0}
 
 .control
 save outp outn sp sn end1 end2 end3
 run
 
-* held output against the source over the last 200 ns of slot 0 in each judged frame
+* held output against the source over the last 200 ns of slot 0 in each frame
 let output = v(outp) - v(outn)
 let input = v(sp) - v(sn)
 foreach frame 1 2 3

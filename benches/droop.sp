@@ -3,13 +3,13 @@ Gotsam droop of the held channels with the clock stopped
 .include ../circuit/gotsam.sp
 .include modulator_load.sp
 .include sources.sp
-.include droop_phases.sp
+.include hold_phases.sp
 
 .param rate=0
 * the last hold of a 4096 Hz frame, or of a 1024 Hz frame
 .param wait={185u + 555u*rate}
-.param early={hold_start_1 + 1u}
-.param late={hold_start_1 + 1u + wait}
+.param early={hold_start_0 + 1u}
+.param late={hold_start_0 + 1u + wait}
 
 * SUPPLY, REFERENCE AND RATE
 vvdd vdd 0 {vdd}
@@ -40,11 +40,17 @@ xload vdd 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
 
 * KLU is about a quarter faster here; it is left out of the .ac benches, where it loses the operating point.
 .options klu
-.tran 0.5n {late + 0.5u} 0 0.2u
+.tran 0.5n {late + 0.5u} 0 1u
 
 * window starts, read back in .control
 vearly mark_early 0 {early}
 vlate mark_late 0 {late}
+
+* The hold takes steps of up to 1 us, longer than the 0.4 us windows, and ngspice's avg over a
+* window that holds no time point reads 0 without an error. The corners of this source are
+* breakpoints, so each window gets a time point every 0.1 us.
+vwindow window 0 pwl(0 0 {early} 0 {early + 0.1u} 0 {early + 0.2u} 0 {early + 0.3u} 0 {early + 0.4u} 0
++ {late} 0 {late + 0.1u} 0 {late + 0.2u} 0 {late + 0.3u} 0 {late + 0.4u} 0)
 
 .control
 save xdut.outp0 xdut.outn0 xdut.outp1 xdut.outn1 xdut.outp2 xdut.outn2 mark_early mark_late

@@ -40,9 +40,9 @@ xload vdd 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
 .tran 0.5n {phases_end} 0 2n
 
 * window ends, read back in .control
-vend0 end0 0 {slot_end_1_0}
-vend1 end1 0 {slot_end_1_1}
-vend2 end2 0 {slot_end_1_2}
+vend0 end0 0 {slot_end_0_0}
+vend1 end1 0 {slot_end_0_1}
+vend2 end2 0 {slot_end_0_2}
 
 .control
 save xdut.outp0 xdut.outn0 xdut.outp1 xdut.outn1 xdut.outp2 xdut.outn2 sp0 sn0 sp1 sn1 sp2 sn2 end0 end1 end2

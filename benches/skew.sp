@@ -3,7 +3,7 @@ Gotsam sampling skew between channels, from the effective sample instant of each
 .include ../circuit/gotsam.sp
 .include modulator_load.sp
 .include sources.sp
-.include sample_error_phases.sp
+.include skew_phases.sp
 
 * Each channel's input ramps through its level at the sample instant, rising in the first
 * frame and falling in the second. The held values then differ by twice the slope times the

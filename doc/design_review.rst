@@ -120,9 +120,10 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
        the judged frame. With the wake-up, that stop came after the next channel's wake edge and
        gave it 2 us more to recover, so the bench passed for any wake-up and could not fail on D9.
      - high
-     - The references come from a third frame that is not judged, and the judged frame runs its
-       clock throughout. The inputs are DC, so every frame holds the same values.
-     - Bench ``settling``; the tests ``test_settling_stops_the_clock_in_the_third_frame_only`` and
+     - The references come from the frame after the judged one, which is not judged, and the
+       judged frame runs its clock throughout. The inputs are DC, so every frame holds the same
+       values.
+     - Bench ``settling``; the tests ``test_settling_stops_the_clock_in_the_reference_frame_only`` and
        ``test_reference_frame_phases_are_not_judged``.
    * - D12
      - The error drifted by about 3 uV a clock and was still rising at the end of a 32-clock test

@@ -148,32 +148,44 @@ def write(timeline, title, modulator=True):
 
 
 def settling():
-    """Three frames: the second is judged with its clock running, and the third gives the references.
+    """Two frames: the first is judged with its clock running, and the second gives the references.
 
-    The inputs are DC, so every frame holds the same values. In the third frame the clock stops
+    The inputs are DC, so every frame holds the same values. In the second frame the clock stops
     high for 2 us at the last conversion clock of each slot. A stop in the judged frame would give
     the next channel 2 us more to recover from its wake-up, so none is made there."""
     return write(settling_timeline(),
-                 "Settling phases: three test-length frames, the second judged, the clock stopped high at each slot end of the third")
+                 "Settling phases: two test-length frames, the first judged, the clock stopped high at each slot end of the second")
 
 
 def settling_timeline():
     frame = Frame(*MODES["test"])
-    stops = {(2, frame.slot_start(channel) + frame.slot_clocks - 1): 2e-6 for channel in range(3)}
-    return Timeline([frame, frame, frame], stops)
+    stops = {(1, frame.slot_start(channel) + frame.slot_clocks - 1): 2e-6 for channel in range(3)}
+    return Timeline([frame, frame], stops)
 
 
 def sample_error():
-    """Two frames with the modulator clock stopped; each channel is judged at the end of its slot in the second."""
+    """One frame with the modulator clock stopped; each channel is judged at the end of its slot."""
     frame = Frame(*MODES["test"])
-    return write(Timeline([frame, frame]), "Sample-error phases: two test-length frames, modulator not clocked", modulator=False)
+    return write(Timeline([frame]), "Sample-error phases: one test-length frame, modulator not clocked", modulator=False)
 
 
-def droop():
-    """A frame, then a sample window and a hold that the deck runs on with the clock stopped.
+def skew():
+    """Two frames with the modulator clock stopped, for the ramps that rise in the first and fall in the second."""
+    frame = Frame(*MODES["test"])
+    return write(Timeline([frame, frame]), "Skew phases: two test-length frames, modulator not clocked", modulator=False)
+
+
+def hold():
+    """A sample window and a hold that the deck runs on with the clock stopped.
 
     Every channel stays at full bias, so a change of its output is a loss of held charge. At hold
     bias the output also moves with the bias state, and that returns when the channel wakes."""
+    held = Frame(*MODES["test"], hold_only=True, clocks=MODES["test"][0] + 3)
+    return write(Timeline([held]), "Hold phases: a test-length sample window, then an endless hold at full bias", modulator=False)
+
+
+def droop():
+    """A frame, then a sample window and an endless hold at full bias, as in hold."""
     frame = Frame(*MODES["test"])
     held = dataclasses.replace(frame, hold_only=True, clocks=frame.sample_clocks + 3)
     return write(Timeline([frame, held]), "Droop phases: a test-length frame, then a sample window and an endless hold at full bias",
@@ -181,10 +193,10 @@ def droop():
 
 
 def channel():
-    """Four test-length frames cut after slot 0, for channel 0 alone, modulator not clocked; the first warms the channel up."""
+    """Three test-length frames cut after slot 0, for channel 0 alone, modulator not clocked."""
     frame = Frame(*MODES["test"])
     cut = dataclasses.replace(frame, clocks=frame.slot_start(1))
-    return write(Timeline([cut] * 4), "Channel phases: four test-length frames cut after slot 0, modulator not clocked", modulator=False)
+    return write(Timeline([cut] * 3), "Channel phases: three test-length frames cut after slot 0, modulator not clocked", modulator=False)
 
 
 def slot(mode):
@@ -203,7 +215,7 @@ def table(mode):
     return "\n".join(lines) + "\n"
 
 
-SCENARIOS = {"settling": settling, "sample_error": sample_error, "droop": droop, "channel": channel,
+SCENARIOS = {"settling": settling, "sample_error": sample_error, "skew": skew, "hold": hold, "droop": droop, "channel": channel,
              "slot_4096": lambda: slot("4096"), "slot_1024": lambda: slot("1024")}
 
 

@@ -67,17 +67,57 @@ def test_modulator_phases_do_not_overlap():
 def test_first_judged_phase_comes_after_the_wake_up(channel):
     """In the judged frame of the settling bench, W + 8.5 clocks lie between a channel's wake edge and its first judged phase."""
     timeline = phases.settling_timeline()
-    hold_start = timeline.marks()["hold_start_1"]
+    hold_start = timeline.marks()["hold_start_0"]
     steps = timeline.control(f"active{channel}")
     wake = next(time for (time, level), (_, before) in zip(steps[1:], steps) if time > hold_start and level and not before)
     one, _ = timeline.modulator()
-    first = next(time for time, level in one if not level and time > timeline.marks()[f"conversion_start_1_{channel}"])
+    first = next(time for time, level in one if not level and time > timeline.marks()[f"conversion_start_0_{channel}"])
     assert first - (wake - phases.DELAY) == pytest.approx((phases.WAKE_CLOCKS + 8.5) * phases.CLOCK_PERIOD, abs=1e-12)
 
 
-def test_settling_stops_the_clock_in_the_third_frame_only():
+def test_settling_stops_the_clock_in_the_reference_frame_only():
     timeline = phases.settling_timeline()
-    assert sorted(timeline.stops) == [(2, 79), (2, 119), (2, 159)]
+    assert len(timeline.frames) == 2
+    assert sorted(timeline.stops) == [(1, 79), (1, 119), (1, 159)]
+
+
+def marks(text):
+    return {line.split()[1].split("=")[0]: float(line.split("=")[1]) for line in text.splitlines() if line.startswith(".param")}
+
+
+def test_sample_error_judges_its_only_frame():
+    found = marks(phases.sample_error())
+    frame = phases.Timeline([TEST])
+    assert "sample_instant_1" not in found
+    assert found["slot_end_0_2"] == pytest.approx(frame.marks()["slot_end_0_2"], abs=1e-11)
+    assert found["phases_end"] == pytest.approx(phases.START + 160 * phases.CLOCK_PERIOD, abs=1e-11)
+
+
+def test_skew_keeps_a_rising_and_a_falling_frame():
+    found = marks(phases.skew())
+    assert found["sample_instant_1"] - found["sample_instant_0"] == pytest.approx(160 * phases.CLOCK_PERIOD, abs=1e-11)
+    assert "slot_end_1_2" in found
+
+
+def test_hold_starts_in_the_first_frame_and_selects_nothing():
+    text = phases.hold()
+    found = marks(text)
+    assert found["hold_start_0"] == pytest.approx(phases.START + (40 + phases.DELAY / phases.CLOCK_PERIOD) * phases.CLOCK_PERIOD, abs=1e-11)
+    assert "hold_start_1" not in found and "slot_end_0_0" not in found
+    assert found["phases_end"] == pytest.approx(phases.START + 43 * phases.CLOCK_PERIOD, abs=1e-11)
+    select = text.split("vsel0 sel0 0 pwl(")[1].split(")")[0]
+    assert "{vdd}" not in select
+
+
+def test_droop_phases_keep_their_first_frame():
+    found = marks(phases.droop())
+    assert found["hold_start_1"] - found["hold_start_0"] == pytest.approx(160 * phases.CLOCK_PERIOD, abs=1e-11)
+
+
+def test_channel_runs_three_frames_cut_after_slot_0():
+    found = marks(phases.channel())
+    assert [name for name in found if name.startswith("slot_end")] == ["slot_end_0_0", "slot_end_1_0", "slot_end_2_0"]
+    assert found["phases_end"] == pytest.approx(phases.START + 3 * 80 * phases.CLOCK_PERIOD, abs=1e-11)
 
 
 def test_table_rows_of_the_test_length():
