@@ -8,8 +8,8 @@ Gotsam whole frame from power-up at the test length
 .param rate=0 fullscale=0
 .param tclk={1/12.582912e6}
 .param tramp=1u trelease=2u
-* The run ends just after the second test-length frame, the one that is judged.
-.param tstop={trelease + 326*tclk}
+* The run ends just after the first test-length frame, which is judged.
+.param tstop={trelease + 166*tclk}
 
 * SUPPLY, RESET AND PINS
 * RATE and TEST_LENGTH are set before reset is released, so the first frame already has its length.

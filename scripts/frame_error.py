@@ -19,8 +19,8 @@ def conversion_windows(data, level):
             for channel in range(CHANNELS)}
 
 
-def errors(data, frames):
-    """{channel: [(time, error in V)]} over every frame but the first, of a run of the given number of frames."""
+def errors(data, frames, warm_up=1):
+    """{channel: [(time, error in V)]} over every frame after the first warm_up, of a run of the given number of frames."""
     time, level = data["time"], waves.logic_level(data["feedback"])
     instants = waves.crossings(time, data["feedback"], level, False)
     if len(instants) != frames:
@@ -29,7 +29,7 @@ def errors(data, frames):
     windows = conversion_windows(data, level)
     vm = data["vmp"] - data["vmn"]
     found = {channel: [] for channel in range(CHANNELS)}
-    for frame, instant in enumerate(instants[1:], 1):
+    for frame, instant in enumerate(instants[warm_up:], warm_up):
         after = instants[frame + 1] if frame + 1 < len(instants) else time[-1]
         for channel in range(CHANNELS):
             source = waves.at(time, data[f"sp{channel}"] - data[f"sn{channel}"], instant)
@@ -41,21 +41,37 @@ def errors(data, frames):
     return found
 
 
+def whole(text, least):
+    number = int(text)
+    if number < least:
+        raise ValueError
+    return number
+
+
 def main(argv):
-    if len(argv) < 3 or argv[1] != "--frames":
-        print("frame_error: usage: frame_error.py --frames N [frame.dat]", file=sys.stderr)
+    usage = "frame_error: usage: frame_error.py --frames N [--warm-up K] [frame.dat]"
+    options, rest = {}, [argv[0]]
+    words = iter(argv[1:])
+    for word in words:
+        if word in ("--frames", "--warm-up"):
+            options[word] = next(words, None)
+        else:
+            rest.append(word)
+    if options.get("--frames") is None or ("--warm-up" in options and options["--warm-up"] is None):
+        print(usage, file=sys.stderr)
         return 1
-    frames, argv = argv[2], argv[:1] + argv[3:]
     try:
-        frames = int(frames)
-        if frames < 2:
+        frames = whole(options["--frames"], 1)
+        warm_up = whole(options.get("--warm-up", "1"), 0)
+        if warm_up >= frames:
             raise ValueError
     except ValueError:
-        print(f"frame_error: --frames needs a whole number of at least 2, not {frames!r}", file=sys.stderr)
+        print(f"frame_error: --frames needs a whole number of at least 1 and --warm-up a smaller one of at least 0, "
+              f"not {options['--frames']!r} and {options.get('--warm-up', '1')!r}", file=sys.stderr)
         return 1
     try:
-        data = waves.read(waves.run_file("frame.dat", argv), SIGNALS)
-        found = errors(data, frames)
+        data = waves.read(waves.run_file("frame.dat", rest), SIGNALS)
+        found = errors(data, frames, warm_up)
     except waves.WaveError as error:
         print(f"frame_error: {error}", file=sys.stderr)
         return 1

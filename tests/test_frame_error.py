@@ -121,3 +121,24 @@ def test_two_frames_judge_the_second(tmp_path, capsys):
 def test_frame_count_must_match_and_be_given(tmp_path, argv):
     path = make(tmp_path / "frame.dat", frames=3)
     assert frame_error.main(["x", *argv, str(path)]) == 1
+
+
+def test_one_frame_is_judged_without_warm_up(tmp_path, capsys):
+    path = make(tmp_path / "frame.dat", frames=1, errors={(0, 0, 3): -0.45e-3, (0, 1, 0): 0.25e-3})
+    assert frame_error.main(["x", "--frames", "1", "--warm-up", "0", str(path)]) == 0
+    assert figures(capsys) == pytest.approx([0.45, 0.25, 0.0], abs=5e-3)
+
+
+@pytest.mark.parametrize("order", [(0.2e-3, -0.6e-3), (-0.6e-3, 0.2e-3)])
+def test_without_warm_up_every_frame_counts_in_either_order(tmp_path, capsys, order):
+    path = make(tmp_path / "frame.dat", frames=2, errors={(0, 2, 1): order[0], (1, 2, 2): order[1]})
+    assert frame_error.main(["x", "--warm-up", "0", "--frames", "2", str(path)]) == 0
+    assert figures(capsys) == pytest.approx([0.0, 0.0, 0.6], abs=5e-3)
+
+
+@pytest.mark.parametrize("argv", [["--frames", "1", "FILE"], ["--frames", "1", "--warm-up", "1", "FILE"],
+                                  ["--frames", "1", "--warm-up", "-1", "FILE"], ["--frames", "1", "--warm-up", "none", "FILE"],
+                                  ["--frames", "1", "FILE", "--warm-up"], ["--frames", "2", "--warm-up", "0", "FILE"]])
+def test_one_frame_needs_no_warm_up_and_a_matching_count(tmp_path, argv):
+    path = make(tmp_path / "frame.dat", frames=1)
+    assert frame_error.main(["x", *(str(path) if word == "FILE" else word for word in argv)]) == 1
