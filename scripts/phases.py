@@ -148,19 +148,22 @@ def write(timeline, title, modulator=True):
 
 
 def settling():
-    """Two frames: the first is judged with its clock running, and the second gives the references.
+    """A sample window, then the judged frame with its clock running, then the frame that gives the references.
 
-    The inputs are DC, so every frame holds the same values. In the second frame the clock stops
-    high for 2 us at the last conversion clock of each slot. A stop in the judged frame would give
-    the next channel 2 us more to recover from its wake-up, so none is made there."""
+    The inputs are DC, so every frame holds the same values. In the reference frame the clock
+    stops high for 2 us at the last conversion clock of each slot. A stop in the judged frame
+    would give the next channel 2 us more to recover from its wake-up, so none is made there.
+    The first frame after the operating point samples up to 25 uV away from the frames after it
+    at ff_hot, which the reference would take for a settling error, so a sample window runs first."""
     return write(settling_timeline(),
-                 "Settling phases: two test-length frames, the first judged, the clock stopped high at each slot end of the second")
+                 "Settling phases: a sample window, then two test-length frames, the first judged, the clock stopped high at each slot end of the second")
 
 
 def settling_timeline():
     frame = Frame(*MODES["test"])
-    stops = {(1, frame.slot_start(channel) + frame.slot_clocks - 1): 2e-6 for channel in range(3)}
-    return Timeline([frame, frame], stops)
+    window = dataclasses.replace(frame, clocks=frame.sample_clocks)
+    stops = {(2, frame.slot_start(channel) + frame.slot_clocks - 1): 2e-6 for channel in range(3)}
+    return Timeline([window, frame, frame], stops)
 
 
 def sample_error():

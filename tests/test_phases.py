@@ -67,18 +67,19 @@ def test_modulator_phases_do_not_overlap():
 def test_first_judged_phase_comes_after_the_wake_up(channel):
     """In the judged frame of the settling bench, W + 8.5 clocks lie between a channel's wake edge and its first judged phase."""
     timeline = phases.settling_timeline()
-    hold_start = timeline.marks()["hold_start_0"]
+    hold_start = timeline.marks()["hold_start_1"]
     steps = timeline.control(f"active{channel}")
     wake = next(time for (time, level), (_, before) in zip(steps[1:], steps) if time > hold_start and level and not before)
     one, _ = timeline.modulator()
-    first = next(time for time, level in one if not level and time > timeline.marks()[f"conversion_start_0_{channel}"])
+    first = next(time for time, level in one if not level and time > timeline.marks()[f"conversion_start_1_{channel}"])
     assert first - (wake - phases.DELAY) == pytest.approx((phases.WAKE_CLOCKS + 8.5) * phases.CLOCK_PERIOD, abs=1e-12)
 
 
 def test_settling_stops_the_clock_in_the_reference_frame_only():
     timeline = phases.settling_timeline()
-    assert len(timeline.frames) == 2
-    assert sorted(timeline.stops) == [(1, 79), (1, 119), (1, 159)]
+    assert [frame.length for frame in timeline.frames] == [40, 160, 160]
+    assert sorted(timeline.stops) == [(2, 79), (2, 119), (2, 159)]
+    assert "hold_start_0" not in timeline.marks() and "slot_end_0_0" not in timeline.marks()
 
 
 def marks(text):
