@@ -410,3 +410,456 @@ The flow uses two cores, so its CPU time is about twice the figure below.
 The fault runs are not in the table. The frame and sample_error runs took 10 to 13 % longer
 than at 55cc2e1. The likely cause is that more runs than cores were active while the model
 bench and the flow ran beside them, which was not measured.
+
+Shorter benches
+---------------
+
+Each transient bench now runs only the clocks that its figures read. No row, corner, mismatch
+sample or input level was dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+   * - frame
+     - from power-up, two test-length frames, the second judged
+     - from power-up, one test-length frame, judged (``frame_error.py --frames 1 --warm-up 0``)
+   * - sample_error
+     - two test-length frames, the second judged
+     - one frame
+   * - settling
+     - three frames: a warm-up, the judged frame and the references with the clock stopped
+     - the sample window of a frame (40 clocks), the judged frame and the reference frame
+   * - droop
+     - a test-length frame, then a sample window and the hold, with steps of up to 0.2 us
+     - the sample window and the hold, with steps of up to 1 us and time points every 0.1 us
+       in both averaging windows
+   * - channel_sample_error
+     - four frames cut after slot 0, the first a warm-up at plus full scale
+     - three frames, at plus full scale, zero and minus full scale
+
+The skew bench keeps its two frames, whose phases now come from benches/skew_phases.sp, since the
+sample_error phases hold one frame. The file holds the same phases as before and the bench was
+not run again. benches/droop_phases.sp keeps its first frame for the channel_step bench, which
+reads its hold start there.
+
+A cut is kept only if no figure moves by more than the larger of 5 uV and the smaller of a tenth
+of its margin and a tenth of the figure, run by run. The runs before a cut are those of
+``signoff sim signoff/gotsam.toml frame settling sample_error droop --samples 0 -j 4``, made on
+2026-12-25 at commit 79d93cb with the three channels from Magic's extraction, which are the
+netlists of the CI run at 1ceae33. Their worst figures equal that run's (0.332 mV frame,
+0.268 mV sample_error, 0.118 mV settling, 0.014 mV droop at 1024 Hz). For channel_sample_error,
+the uncut bench was run here on signoff/channel.toml. Each cut bench was then run with
+``signoff sim`` at one corner and case at a time, on the same extraction. Every cut was run at
+tt at each rate and, where it removes a warm-up, at ss_cold and rate 1, where start-up is
+slowest. The sample_error, channel_sample_error and droop cuts were also run at the other
+corners and rates of their rows, the settling cuts at ff_hot and rate 1, and the frame cut at
+ff_hot with full scale and rate 1. The
+other cases of the frame and settling rows and every mismatch sample have not been run on the
+cut benches. ``scripts/compare_runs.py BEFORE AFTER --limits signoff/gotsam.limits.toml``
+prints every figure of two such outputs with its tolerance and the time points of each run, so
+the check can be repeated on the merged netlist at every corner.
+
+The CPU time is the user time of the whole ``signoff sim`` command, which includes signoff's
+own preparation of the netlists. Other simulations ran beside these on the same 8 cores, with a
+load average between 2 and 10, and the CPU time of a time point changed with the load by about
+1.5 times (sample_error at tt and rate 0: 9.8 ms uncut, 6.4 ms cut, at different loads). The
+number of time points that ngspice reports does not depend on the load, and is given beside the
+CPU time. Where the uncut run was not timed here, the time before is the wall time of the
+baseline run from its files, with four runs side by side, and is marked "wall".
+
+In the tables below each cell gives the figure before and after the cut, and in brackets the
+tolerance, all in uV. The time points and the CPU time are given before and after.
+
+sample_error, one frame:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Channel 0, uV
+     - Channel 1, uV
+     - Channel 2, uV
+     - Time points
+     - CPU time, s
+   * - tt, rate 0
+     - 147.7 / 150.0 (14.8)
+     - 1.7 / 0.0 (5.0)
+     - 151.2 / 150.0 (15.1)
+     - 16295 / 8404
+     - 159 / 54
+   * - tt, rate 1
+     - 152.7 / 156.0 (15.3)
+     - 1.9 / 0.7 (5.0)
+     - 156.3 / 154.4 (15.6)
+     - 16280 / 8384
+     - 154 / 69
+   * - ss_cold, rate 0
+     - 159.4 / 161.6 (15.9)
+     - 1.2 / 0.0 (5.0)
+     - 162.1 / 162.0 (16.2)
+     - 16285 / 8385
+     - wall 136 / 66
+   * - ss_cold, rate 1
+     - 157.8 / 161.6 (15.8)
+     - 1.3 / 0.4 (5.0)
+     - 160.4 / 160.9 (16.0)
+     - 16288 / 8371
+     - 146 / 57
+   * - ff_hot, rate 0
+     - 211.1 / 206.3 (21.1)
+     - 2.1 / 0.4 (5.0)
+     - 216.0 / 207.5 (21.6)
+     - 16178 / 8346
+     - wall 108 / 72
+   * - ff_hot, rate 1
+     - 260.8 / 248.5 (26.1)
+     - 2.3 / 0.0 (5.0)
+     - 267.6 / 248.6 (26.8)
+     - 16152 / 8335
+     - wall 125 / 81
+
+Every figure stayed within its tolerance. The zero-input channel moved from about 2 uV to under
+1 uV. At ff_hot the full-scale channels fell by 5 to 19 uV, up to 71 % of the tolerance,
+because the first frame after the operating point samples differently there (the note *First
+frame after the operating point*). A sample window of 40 clocks ahead of the judged frame
+brings ff_hot at rate 1 back to 262.3, 2.5 and 267.6 uV (1.5 uV at most from the uncut bench)
+with 11042 time points against 8335. That version was not adopted, since the cut meets the
+rule, but it is the one to take if the mismatch samples move further.
+
+channel_sample_error, three frames (signoff/channel.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Channel 0, uV
+     - Channel 1, uV
+     - Channel 2, uV
+     - Time points
+     - CPU time, s
+   * - tt, rate 0
+     - 147.4 / 149.6 (14.7)
+     - 1.8 / 1.8 (5.0)
+     - 151.2 / 151.2 (15.1)
+     - 17923 / 13551
+     - 42 / 32
+   * - tt, rate 1
+     - 152.6 / 156.3 (15.3)
+     - 2.0 / 2.0 (5.0)
+     - 156.8 / 157.1 (15.7)
+     - 17911 / 13521
+     - 42 / 36
+   * - ss_cold, rate 0
+     - 158.6 / 161.3 (15.9)
+     - 1.3 / 1.3 (5.0)
+     - 162.2 / 162.2 (16.2)
+     - 17825 / 13500
+     - 49 / 35
+   * - ss_cold, rate 1
+     - 157.5 / 161.7 (15.8)
+     - 1.4 / 1.5 (5.0)
+     - 160.9 / 160.9 (16.1)
+     - 17858 / 13476
+     - 41 / 34
+   * - ff_hot, rate 0
+     - 211.9 / 207.1 (21.2)
+     - 2.3 / 2.3 (5.0)
+     - 217.0 / 217.4 (21.7)
+     - 17740 / 13417
+     - 44 / 32
+   * - ff_hot, rate 1
+     - 263.5 / 249.3 (26.4)
+     - 2.7 / 2.7 (5.0)
+     - 269.3 / 269.0 (26.9)
+     - 17690 / 13382
+     - 50 / 36
+
+Every figure stayed within its tolerance. The plus full-scale frame, which is now the first,
+moved by up to 14 uV at ff_hot, as in sample_error.
+
+droop, first frame removed, steps of up to 0.2 us as before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Channel 0, uV
+     - Channel 1, uV
+     - Channel 2, uV
+     - Time points
+     - CPU time, s
+   * - tt, rate 0
+     - 0.8 / 1.0 (5.0)
+     - 0.8 / 0.8 (5.0)
+     - 0.7 / 0.6 (5.0)
+     - 4420 / 2499
+     - 59 / 23
+   * - tt, rate 1
+     - 2.0 / 2.5 (5.0)
+     - 3.1 / 3.1 (5.0)
+     - 4.2 / 3.6 (5.0)
+     - 7152 / 5250
+     - 68 / 43
+   * - ss_cold, rate 1
+     - 12.0 / 15.2 (5.0)
+     - 2.5 / 2.5 (5.0)
+     - 6.8 / 10.3 (5.0)
+     - 7144 / 5246
+     - wall 61 / 42
+   * - ff_hot, rate 1
+     - 6.2 / 4.4 (5.0)
+     - 3.9 / 3.9 (5.0)
+     - 14.2 / 12.3 (5.0)
+     - 7143 / 5283
+     - 83 / 65
+
+droop, first frame removed and steps of up to 1 us with the window time points, as kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Channel 0, uV
+     - Channel 1, uV
+     - Channel 2, uV
+     - Time points
+     - CPU time, s
+   * - tt, rate 0
+     - 0.8 / 1.0 (5.0)
+     - 0.8 / 0.8 (5.0)
+     - 0.7 / 0.6 (5.0)
+     - 4420 / 1799
+     - 59 / 36
+   * - tt, rate 1
+     - 2.0 / 2.5 (5.0)
+     - 3.1 / 3.1 (5.0)
+     - 4.2 / 3.7 (5.0)
+     - 7152 / 2330
+     - 68 / 35
+   * - ss_cold, rate 0
+     - 13.2 / 15.4 (5.0)
+     - 0.6 / 0.6 (5.0)
+     - 11.9 / 14.1 (5.0)
+     - 4403 / 1787
+     - wall 49 / 18
+   * - ss_cold, rate 1
+     - 12.0 / 15.3 (5.0)
+     - 2.5 / 2.5 (5.0)
+     - 6.8 / 10.4 (5.0)
+     - 7144 / 2325
+     - wall 61 / 36
+   * - ff_hot, rate 0
+     - 0.6 / 0.3 (5.0)
+     - 1.0 / 1.0 (5.0)
+     - 2.5 / 2.4 (5.0)
+     - 4395 / 1786
+     - wall 36 / 28
+   * - ff_hot, rate 1
+     - 6.2 / 4.4 (5.0)
+     - 3.9 / 3.9 (5.0)
+     - 14.2 / 12.2 (5.0)
+     - 7143 / 2319
+     - 83 / 33
+
+Every figure stayed within its tolerance. The larger step moved no figure by more than 0.1 uV
+against the warm-up cut alone. The first frame moved channels 0 and 2 at ss_cold by up to
+3.6 uV, the largest moves against the 5 uV floor. A first try of the 1 us step without the
+window time points read 0 for every channel at tt, because ngspice's average over a window that
+holds no time point reads 0 (the note *Time points in the droop windows*). That version was
+not kept.
+
+settling, first try, with the judged frame first and no warm-up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Channel 0, uV
+     - Channel 1, uV
+     - Channel 2, uV
+     - Time points
+     - CPU time, s
+   * - tt, rate 0
+     - 2.3 / 4.3 (5.0)
+     - 2.1 / 3.3 (5.0)
+     - 2.0 / 4.9 (5.0)
+     - 106067 / 73066
+     - wall 1415 / 995
+   * - tt, rate 1
+     - 56.1 / 56.8 (5.6)
+     - 52.3 / 48.3 (5.2)
+     - 56.4 / 56.9 (5.6)
+     - 106129 / 73085
+     - 1167 / 621
+   * - ss_cold, rate 1
+     - 117.8 / 120.1 (8.2)
+     - 114.2 / 112.9 (8.6)
+     - 117.9 / 120.3 (8.2)
+     - 105699 / 72806
+     - wall 1411 / 644
+   * - ff_hot, rate 1
+     - 90.7 / 72.8 (9.1, moved)
+     - 88.5 / 63.4 (8.8, moved)
+     - 94.7 / 72.4 (9.5, moved)
+     - 106864 / 73470
+     - wall 1172 / 764
+
+At ff_hot and rate 1 all three channels moved by 18 to 25 uV against a tolerance of about 9 uV,
+so this cut was not kept (the note *First frame after the operating point*). The bench as kept
+runs the sample window of a frame before the judged frame:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Channel 0, uV
+     - Channel 1, uV
+     - Channel 2, uV
+     - Time points
+     - CPU time, s
+   * - tt, rate 0
+     - 2.3 / 3.0 (5.0)
+     - 2.1 / 1.8 (5.0)
+     - 2.0 / 2.5 (5.0)
+     - 106067 / 81175
+     - wall 1415 / 760
+   * - tt, rate 1
+     - 56.1 / 56.3 (5.6)
+     - 52.3 / 53.6 (5.2)
+     - 56.4 / 55.8 (5.6)
+     - 106129 / 81435
+     - 1167 / 778
+   * - ss_cold, rate 1
+     - 117.8 / 117.6 (8.2)
+     - 114.2 / 114.4 (8.6)
+     - 117.9 / 118.2 (8.2)
+     - 105699 / 80611
+     - wall 1411 / 690
+   * - ff_hot, rate 1
+     - 90.7 / 95.7 (9.1)
+     - 88.5 / 90.4 (8.8)
+     - 94.7 / 96.5 (9.5)
+     - 106864 / 82081
+     - wall 1172 / 730
+
+frame, one frame judged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Channel 0, uV
+     - Channel 1, uV
+     - Channel 2, uV
+     - Time points
+     - CPU time, s
+   * - tt, 200 mVpp, rate 0
+     - 15.7 / 16.2 (5.0)
+     - 23.1 / 22.6 (5.0)
+     - 2.4 / 3.1 (5.0)
+     - 105559 / 57140
+     - wall 853 / 546
+   * - tt, 200 mVpp, rate 1
+     - 19.9 / 20.2 (5.0)
+     - 28.7 / 28.3 (5.0)
+     - 3.1 / 3.8 (5.0)
+     - 106076 / 57400
+     - wall 811 / 628
+   * - tt, full scale, rate 0
+     - 104.9 / 105.1 (10.5)
+     - 143.5 / 143.3 (14.4)
+     - 29.3 / 30.5 (5.0)
+     - 111094 / 59761
+     - wall 869 / 657
+   * - tt, full scale, rate 1
+     - 138.7 / 138.4 (13.9)
+     - 196.9 / 196.5 (19.7)
+     - 37.4 / 38.6 (5.0)
+     - 110618 / 59647
+     - 1165 / 539
+   * - ss_cold, 200 mVpp, rate 1
+     - 25.0 / 25.7 (5.0)
+     - 33.9 / 33.3 (5.0)
+     - 5.4 / 6.2 (5.0)
+     - 103458 / 55888
+     - wall 949 / 536
+   * - ss_cold, full scale, rate 1
+     - 176.2 / 176.4 (17.6)
+     - 258.6 / 258.5 (25.9)
+     - 47.9 / 49.7 (5.0)
+     - 109238 / 58803
+     - wall 882 / 614
+   * - ff_hot, full scale, rate 1
+     - 178.1 / 176.9 (17.8)
+     - 331.9 / 331.0 (33.2)
+     - 46.1 / 47.4 (5.0)
+     - 112090 / 60487
+     - wall 1141 / 784
+
+Every figure stayed within its tolerance, by 1.8 uV at most. The frame bench starts from the
+supply ramp, and its first frame does not show the offset that the benches starting from an
+operating point show at ff_hot.
+
+power and startup were looked at and not cut. The power figure is the mean over the first
+4096 Hz frame after reset, and the run holds only the 1 us supply ramp and 1 us of reset before
+that frame and 100 ns after it, under 1 % of the run. The start-up run ends 25 us after its
+10 us supply ramp. The figure needs the run to reach past the row's 20 us, so that a slow
+start-up is measured, and the ramp sets the case that the row judges.
+
+The share of time points that each cut keeps, applied to the CPU time of each bench in the CI
+run at 1ceae33 (section *Continuous integration with the model, the logic and the flow*), gives
+an estimate of what the cuts save on Magic's extraction. For droop, whose steps in the hold cost
+less than those while the phases switch, the share of CPU time over the three runs that were
+timed before and after (tt at both rates, ff_hot at rate 1) is used instead. The estimate
+assumes that a time point costs the same before and after a cut, and it is not a CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CI at 1ceae33, min
+     - Share kept
+     - Estimate, min
+   * - frame
+     - 12
+     - 239.3
+     - 54%
+     - 129.1
+   * - sample_error
+     - 54
+     - 120.7
+     - 52%
+     - 62.2
+   * - settling
+     - 6
+     - 100.7
+     - 77%
+     - 77.1
+   * - droop
+     - 70
+     - 64.4
+     - 51%
+     - 32.7
+   * - channel_sample_error
+     - 6
+     - 11.5
+     - 76%
+     - 8.7
+   * - these five
+     - 148
+     - 536.6
+     -
+     - 309.9
+   * - every bench
+     - 214
+     - 607.0
+     -
+     - 380.3
+
+The other benches (power, startup, the model, skew, psrr, stability) keep their cost, and the
+fault runs are not in the estimate. The cuts alone leave the rows near 380 CPU-minutes on
+Magic's extraction, so the target of 200 also needs the merged extraction of the channel.
