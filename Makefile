@@ -68,7 +68,7 @@ datasheet: build/layout/gotsam_channel.gds $(VENV)/ready
 	$(PYTHON_EXE) scripts/plot_layout.py $(RUNS)/flow/tt/flow/results/sky130hd/gotsam_sequencer/base/6_final.gds doc/sequencer_layout.png 600
 
 # GENERATED BENCH PHASES
-PHASES := benches/settling_phases.sp benches/sample_error_phases.sp benches/skew_phases.sp benches/hold_phases.sp \
+PHASES := benches/settling_phases.sp benches/sample_error_phases.sp benches/skew_phases.sp \
 	benches/droop_phases.sp benches/channel_phases.sp
 
 phases: $(PHASES)

@@ -3,13 +3,13 @@ Gotsam droop of the held channels with the clock stopped
 .include ../circuit/gotsam.sp
 .include modulator_load.sp
 .include sources.sp
-.include hold_phases.sp
+.include droop_phases.sp
 
 .param rate=0
 * the last hold of a 4096 Hz frame, or of a 1024 Hz frame
 .param wait={185u + 555u*rate}
-.param early={hold_start_0 + 1u}
-.param late={hold_start_0 + 1u + wait}
+.param early={hold_start_1 + 1u}
+.param late={hold_start_1 + 1u + wait}
 
 * SUPPLY, REFERENCE AND RATE
 vvdd vdd 0 {vdd}

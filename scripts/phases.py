@@ -178,17 +178,12 @@ def skew():
     return write(Timeline([frame, frame]), "Skew phases: two test-length frames, modulator not clocked", modulator=False)
 
 
-def hold():
-    """A sample window and a hold that the deck runs on with the clock stopped.
+def droop():
+    """A frame, then a sample window and a hold that the deck runs on with the clock stopped.
 
     Every channel stays at full bias, so a change of its output is a loss of held charge. At hold
-    bias the output also moves with the bias state, and that returns when the channel wakes."""
-    held = Frame(*MODES["test"], hold_only=True, clocks=MODES["test"][0] + 3)
-    return write(Timeline([held]), "Hold phases: a test-length sample window, then an endless hold at full bias", modulator=False)
-
-
-def droop():
-    """A frame, then a sample window and an endless hold at full bias, as in hold."""
+    bias the output also moves with the bias state, and that returns when the channel wakes. The
+    first frame stays: without it the droop at ff_hot, 1.62 V and rate 1 moved by about a tenth."""
     frame = Frame(*MODES["test"])
     held = dataclasses.replace(frame, hold_only=True, clocks=frame.sample_clocks + 3)
     return write(Timeline([frame, held]), "Droop phases: a test-length frame, then a sample window and an endless hold at full bias",
@@ -218,7 +213,7 @@ def table(mode):
     return "\n".join(lines) + "\n"
 
 
-SCENARIOS = {"settling": settling, "sample_error": sample_error, "skew": skew, "hold": hold, "droop": droop, "channel": channel,
+SCENARIOS = {"settling": settling, "sample_error": sample_error, "skew": skew, "droop": droop, "channel": channel,
              "slot_4096": lambda: slot("4096"), "slot_1024": lambda: slot("1024")}
 
 

@@ -100,16 +100,6 @@ def test_skew_keeps_a_rising_and_a_falling_frame():
     assert "slot_end_1_2" in found
 
 
-def test_hold_starts_in_the_first_frame_and_selects_nothing():
-    text = phases.hold()
-    found = marks(text)
-    assert found["hold_start_0"] == pytest.approx(phases.START + (40 + phases.DELAY / phases.CLOCK_PERIOD) * phases.CLOCK_PERIOD, abs=1e-11)
-    assert "hold_start_1" not in found and "slot_end_0_0" not in found
-    assert found["phases_end"] == pytest.approx(phases.START + 43 * phases.CLOCK_PERIOD, abs=1e-11)
-    select = text.split("vsel0 sel0 0 pwl(")[1].split(")")[0]
-    assert "{vdd}" not in select
-
-
 def test_droop_phases_keep_their_first_frame():
     found = marks(phases.droop())
     assert found["hold_start_1"] - found["hold_start_0"] == pytest.approx(160 * phases.CLOCK_PERIOD, abs=1e-11)
