@@ -7,7 +7,8 @@ added two cases (D7 and D8). The first whole circuit added D9 and D10, and a rev
 revision after that circuit added D11 to D15. D16 came from the settling runs of that revision,
 and a fresh review of the changes that followed it (the mux T-switches, the wake-up and the new
 benches) added D17 to D21. The reset test of the logic added D22, and a fresh review of the
-model, the logic and the flow added D23 to D28. Each case below failed on the plan as first written. The table gives
+model, the logic and the flow added D23 to D28. A review of the landed design and of the plan's
+revision for the neutral channel and a lighter sign-off added D29 to D34. Each case below failed on the plan as first written. The table gives
 the fix that the design carries and the bench or run that shows it closed. Where that run has not
 been made yet, the table says so and the item stands in ``signoff/pending``.
 
@@ -278,3 +279,72 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
      - low
      - The printout names the extracted channels with the bias block and the mux as netlists.
      - The model bench's printout.
+   * - D29
+     - The drawn channel's step check paired the first two excursions after a kick in hold, which
+       straddle the pole of S2 against the capacitance seen through the hold pair (1.44 ns apart
+       in a hand model, against a ring half period of 2.24 ns). It read 42.6 deg on the schematic
+       at ss_cold and rate 0 where the loop break gives 68.4 deg. The loop-break bench tied SEL0
+       high, so the hold with the mux open was never simulated, and it ran at plus full scale
+       only.
+     - medium
+     - Row ``channel_ring`` reads two successive ring extrema after the largest, checks their
+       spacing against the half period from the crossings of the final value, and holds the
+       ratio to 8.7 % on the extracted channel at every corner and both rates. The loop-break
+       bench drives SEL0 and adds the hold with the mux open at minus full scale, zero and plus
+       full scale (at least 66.5 deg). The two benches agree once the ring is read, and S2 at
+       8 um barely moved the ring, so the circuit is unchanged (the note *Reading a small step in
+       hold*).
+     - Rows ``channel_ring``, ``stability_dm`` and ``stability_cm``; the note *Sign-off runs*
+       (section *Small step in hold*).
+   * - D30
+     - The CPU target could not be reached by merging fingers alone. The schematic already writes
+       each multi-finger device as one line, so a merged netlist costs about what the schematic
+       did, and the benches of the locked rows on the schematic came to about 225 CPU-minutes
+       against the 150 aimed at.
+     - high
+     - The merged extraction is measured first (one frame run and one sample_error run against
+       Magic's own), and then each bench is cut to the clocks that its figure needs.
+     - The note *Sign-off runs* (sections *Merged extraction of the drawn channel*, *Shorter
+       benches* and the CI run with both), and ``ci_time`` in ``signoff/pending`` until met.
+   * - D31
+     - A check of merged fingers on width and length alone cannot see wrong mismatch scaling. The
+       input pair written as M=16 without mult draws the spread of one finger (1.63 mV against
+       0.41 mV), the double sampling hides the OTA offset from sample_error, and cap_mim_m3_1 has
+       no mult.
+     - medium
+     - Each merged MOS is written with m and mult both equal to its number of fingers, the MIM
+       units stay separate lines, and a static check in the layout step compares width, length,
+       l w mult and the junctions of every merged device with its fingers. The spread was
+       compared on the OTA offset with S3 closed and on the psrr mismatch row. The offset's sigma
+       over 30 seeds was 27 % above Magic's, against the 25 % allowed, and 7 % above over 300
+       seeds, so the 30-seed comparison stands as not met.
+     - ``scripts/check_merge.py`` and its tests; bench ``ota_offset`` (benches/ota_offset.toml);
+       the note *Sign-off runs* (section *Merged extraction of the drawn channel*).
+   * - D32
+     - The planned power row of the four-channel variant, 2.0 mW, passed with one or even two
+       channels' active lines stuck high.
+     - medium
+     - The variant's power row is 1.5 mW at tt, with a planted fault that holds active[3] high.
+     - Not built yet. It comes with the four-channel variant, which stands in
+       ``signoff/pending``.
+   * - D33
+     - A warm-up cut checked at one corner with a tenth of the margin as tolerance would pass at
+       ff_hot, where start-up is fastest, and would let droop_1024 move from 14 uV to 133 uV.
+     - medium
+     - Each cut is checked run by run against the figures of the last CI at every corner and rate
+       that its rows run, warm-up cuts also at ss_cold and rate 1, mismatch samples against the
+       same netlist uncut, and kept only within the smaller of a tenth of the margin and a tenth
+       of the figure, with a floor of 5 uV. The droop bench's warm-up cut failed on the low-supply
+       mismatch rows and the settling bench's on ff_hot, and both were left out.
+     - ``scripts/compare_runs.py`` and its tests; the note *Sign-off runs* (section *Shorter
+       benches*).
+   * - D34
+     - The ring ratio is undefined where the channel does not ring: a ratio of a few microvolts
+       to a few microvolts reads anything, so a well-damped channel could fail at random.
+     - medium
+     - The ratio is 0 where nothing after the largest excursion passes the final value by 1 % of
+       the step, and the bench runs at reltol 1e-6. The kick stays at 10 fC rather than 100 fC,
+       which drives the input pair out of its linear range (the note *Kick size of the small step
+       in hold*).
+     - ``tests/test_ring_ratio.py`` (damping 0.614 gives 8.7 %, overdamped and noise-only give 0,
+       each with the sign swapped); row ``channel_ring``.
