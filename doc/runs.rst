@@ -762,8 +762,8 @@ and 78.74 dB and agreement_mv of at most 0.00019, against 78.7 dB at tt in the C
 Shorter benches
 ---------------
 
-Each transient bench now runs only the clocks that its figures read. No row, corner, mismatch
-sample or input level was dropped.
+Each transient bench now runs only the clocks that its figures read, except the droop bench,
+which keeps its first frame (below). No row, corner, mismatch sample or input level was dropped.
 
 .. list-table::
    :header-rows: 1
@@ -782,16 +782,16 @@ sample or input level was dropped.
      - the sample window of a frame (40 clocks), the judged frame and the reference frame
    * - droop
      - a test-length frame, then a sample window and the hold, with steps of up to 0.2 us
-     - the sample window and the hold, with steps of up to 1 us and time points every 0.1 us
-       in both averaging windows
+     - the same frame, sample window and hold, with steps of up to 1 us and time points every
+       0.1 us in both averaging windows (the cut of the first frame was tried and not kept)
    * - channel_sample_error
      - four frames cut after slot 0, the first a warm-up at plus full scale
      - three frames, at plus full scale, zero and minus full scale
 
 The skew bench keeps its two frames, whose phases now come from benches/skew_phases.sp, since the
 sample_error phases hold one frame. The file holds the same phases as before and the bench was
-not run again. benches/droop_phases.sp keeps its first frame for the channel_step bench, which
-reads its hold start there.
+not run again. The droop and channel_step benches read their phases from
+benches/droop_phases.sp, which keeps its first frame.
 
 A cut is kept only if no figure moves by more than the larger of 5 uV and the smaller of a tenth
 of its margin and a tenth of the figure, run by run. The runs before a cut are those of
@@ -964,7 +964,7 @@ droop, first frame removed, steps of up to 0.2 us as before:
      - 7143 / 5283
      - 83 / 65
 
-droop, first frame removed and steps of up to 1 us with the window time points, as kept:
+droop, first frame removed and steps of up to 1 us with the window time points:
 
 .. list-table::
    :header-rows: 1
@@ -1018,6 +1018,12 @@ against the warm-up cut alone. The first frame moved channels 0 and 2 at ss_cold
 window time points read 0 for every channel at tt, because ngspice's average over a window that
 holds no time point reads 0 (the note *Time points in the droop windows*). That version was
 not kept.
+
+These droop runs held no mismatch sample. On the merged extraction, with the samples of the
+mismatch rows, the cut of the first frame moved the low-supply droop at 1024 Hz by about a tenth
+of the figure, beyond its tolerance, so the droop bench keeps its first frame and only the 1 us
+step with the window time points was kept. Both versions are compared run by run with the
+uncut bench on the merged extraction in *Cuts checked on the merged extraction* below.
 
 settling, first try, with the judged frame first and no warm-up:
 

@@ -118,11 +118,16 @@ and *Design review* the faults found in the plan before design, with the run tha
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, OpenROAD and Yosys
-with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with NumPy, pytest and Matplotlib, a
+with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with its venv module, a
 Python with the klayout module for the layout pictures (`PYTHON_EXE`), the SKY130 kit under
-`PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits. Its last line is the verdict,
-and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+`PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure
+against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+The Makefile makes its own Python environment in build/venv from `requirements.txt`, which
+lists once the packages that the scripts and tests import (NumPy, Matplotlib and pytest), and
+every target that runs Python depends on it, so `make frame` and `make test` work in a fresh
+clone with an empty HOME. The first of them fetches the packages from PyPI.
 
 ## Use
 
