@@ -161,12 +161,12 @@ test length.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``.ci/run`` in a fresh clone at commit 1ceae33, which runs
+Every figure below comes from one ``.ci/run`` in a fresh clone at commit 27039d9, which runs
 ``signoff run`` on signoff/gotsam.toml and signoff/channel.toml. Each is the worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
 105 C, passives low) and over both rates, unless the condition says otherwise. In the column
 "Netlist", *extracted* means the three channels simulated from Magic's extraction of the drawn
-channel, with the bias block, the mux and the routes between blocks as SPICE netlists with
+channel with its parallel fingers merged, with the bias block, the mux and the routes between blocks as SPICE netlists with
 estimated wire loads. *Schematic* means every block from its SPICE netlist, and *model* means
 the real-number model with parameters from transistor runs of the extracted channels at the same
 corner.
@@ -184,26 +184,26 @@ corner.
    * - Whole frame, VM against the input at the sample instant
      - tt only, 200/190/160 mVpp and full scale, rate 0
      - 1.0 mV
-     - 0.144 mV
+     - 0.143 mV
      - tt, full scale
      - extracted, frame
    * - Whole frame, VM against the input at the sample instant
      - both amplitudes, both rates
      - 1.0 mV
-     - 0.332 mV
+     - 0.331 mV
      - ff_hot, full scale, rate 1
      - extracted, frame
    * - Sampled-value error, each channel
      - both rates
      - 1.0 mV
-     - 0.268 mV
+     - 0.249 mV
      - ff_hot, rate 1
      - extracted, sample_error
    * - Sampled-value error over mismatch
      - 8 fixed seeds a corner, both rates
      - 1.0 mV
-     - 0.286 mV
-     - ff_hot, rate 1, sample 6
+     - 0.263 mV
+     - ff_hot, rate 1, sample 1
      - extracted, sample_error
    * - Droop over 185 us, 4096 Hz
      - 105 C, clock stopped
@@ -226,8 +226,8 @@ corner.
    * - PSRR at 2.048 kHz
      - hold, 8 fixed seeds a corner
      - 60 dB min
-     - 68.9 dB
-     - ss_cold, rate 0, sample 6
+     - 67.5 dB
+     - ss_cold, rate 0, sample 5
      - extracted, psrr
    * - Power
      - 4096 Hz frame
@@ -260,9 +260,9 @@ corner.
      - ss_cold
      - extracted, skew
    * - Differential phase margin
-     - sample and hold, with and without the load
+     - sample and hold, with and without the load; hold with the mux open at three levels
      - 60 deg min
-     - 67.3 deg
+     - 66.5 deg
      - ff_hot, rate 0
      - schematic, stability
    * - Common-mode phase margin
@@ -310,10 +310,12 @@ corner.
 
 The stability bench breaks each loop inside the channel, so it runs on the schematic blocks.
 The droop rows of the table run at 105 C at each process corner. The project adds droop rows
-over mismatch and at ff_hot with a 1.62 V supply, whose worst figures are 0.016 mV (185 us) and 0.028 mV (740 us) over 8 seeds a corner, and
-0.070 mV and 0.287 mV at 1.62 V. The sampled
+over mismatch and at ff_hot with a 1.62 V supply, whose worst figures are 0.018 mV (185 us)
+and 0.025 mV (740 us) over 8 seeds a corner, and 0.074 mV and 0.245 mV at 1.62 V. The sampled
 value of the drawn channel alone (signoff/channel.toml, bench ``channel_sample_error``) is
-0.269 mV at ff_hot and rate 1.
+0.269 mV at ff_hot and rate 1, and the ring ratio of a small step in hold on the drawn channel
+alone (bench ``channel_step``) is 7.77 % at ss_cold and rate 0, against the 8.7 % of a
+second-order loop with 60 degrees of phase margin.
 
 The model's SNDR is 78.7 dB at tt, 80.2 dB at ss_cold and 77.0 dB at ff_hot, for the worst
 channel, so the stretch row is missed at tt and ff_hot. Noise sets it, since 80 dB needs less
@@ -328,12 +330,13 @@ hold pair raises the sampled noise to about 42 uV rms.
 Main curves
 -----------
 
-The curves are drawn by ``make datasheet`` from the runs of ``make test``.
+The curves are drawn by ``make datasheet`` from the runs of ``make test``; those below come from
+the CI run at commit 27039d9.
 
 .. figure:: frame_tt.png
 
-   Whole frame at tt, rate 0 and full scale (bench ``frame``): the three inputs and VM over two
-   test-length frames, with VM at the end of every modulator sampling phase.
+   Whole frame at tt, rate 0 and full scale (bench ``frame``): the three inputs and VM over the
+   bench's test-length frame from power-up, with VM at the end of every modulator sampling phase.
 
 .. figure:: settling.png
 

@@ -7,9 +7,9 @@ added two cases (D7 and D8). The first whole circuit added D9 and D10, and a rev
 revision after that circuit added D11 to D15. D16 came from the settling runs of that revision,
 and a fresh review of the changes that followed it (the mux T-switches, the wake-up and the new
 benches) added D17 to D21. The reset test of the logic added D22, and a fresh review of the
-model, the logic and the flow added D23 to D28. A review of the landed design and of the plan's
-revision for the neutral channel and a lighter sign-off added D29 to D34. Each case below failed on the plan as first written. The table gives
-the fix that the design carries and the bench or run that shows it closed. Where that run has not
+model, the logic and the flow added D23 to D28. The findings on the landed design and on the
+plan's revision for the neutral channel and a lighter sign-off were added as D29 to D34. Each
+case below failed on the plan as first written. The table gives the fix that the design carries and the bench or run that shows it closed. Where that run has not
 been made yet, the table says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -305,7 +305,8 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
      - The merged extraction is measured first (one frame run and one sample_error run against
        Magic's own), and then each bench is cut to the clocks that its figure needs.
      - The note *Sign-off runs* (sections *Merged extraction of the drawn channel*, *Shorter
-       benches* and the CI run with both), and ``ci_time`` in ``signoff/pending`` until met.
+       benches* and *Continuous integration with the merged extraction and the shorter
+       benches*: 21.0 minutes of wall time and 128.1 CPU-minutes on 8 cores).
    * - D31
      - A check of merged fingers on width and length alone cannot see wrong mismatch scaling. The
        input pair written as M=16 without mult draws the spread of one finger (1.63 mV against
@@ -336,8 +337,9 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
        same netlist uncut, and kept only within the smaller of a tenth of the margin and a tenth
        of the figure, with a floor of 5 uV. The droop bench's warm-up cut failed on the low-supply
        mismatch rows and the settling bench's on ff_hot, and both were left out.
-     - ``scripts/compare_runs.py`` and its tests; the note *Sign-off runs* (section *Shorter
-       benches*).
+     - ``scripts/compare_runs.py`` and its tests; the note *Sign-off runs* (sections *Shorter
+       benches* and *Cuts checked on the merged extraction*: frame, settling and droop as kept,
+       264 figures, none moved past its tolerance).
    * - D34
      - The ring ratio is undefined where the channel does not ring: a ratio of a few microvolts
        to a few microvolts reads anything, so a well-damped channel could fail at random.

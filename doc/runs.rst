@@ -1217,3 +1217,168 @@ assumes that a time point costs the same before and after a cut, and it is not a
 The other benches (power, startup, the model, skew, psrr, stability) keep their cost, and the
 fault runs are not in the estimate. The cuts alone leave the rows near 380 CPU-minutes on
 Magic's extraction, so the target of 200 also needs the merged extraction of the channel.
+
+Cuts checked on the merged extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The checks above compared each cut at a few corners on Magic's extraction. The cut benches of
+frame, settling and droop were then compared run by run, at every corner, rate, input level,
+supply and mismatch sample of their rows, with the same benches uncut on the merged extraction.
+The runs before are ``signoff sim signoff/gotsam.toml frame settling droop -j 8``, made on
+2026-12-25 at commit e31cb34, which has the merged extraction and none of the cuts. The runs
+after are those of the CI run at commit 27039d9 below. ``scripts/compare_runs.py`` compared
+every figure with the tolerance of the rule above, taking the limits of the droop rows with
+mismatch from signoff/gotsam.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Figures
+     - Moved past the tolerance
+     - Largest move against its tolerance
+     - Time points kept
+   * - frame, one frame judged
+     - 12
+     - 36
+     - 0
+     - +1.8 uV against 5.0 (ss_cold, full scale, rate 1, channel 2)
+     - 54 %
+   * - settling, sample window, judged frame and reference frame
+     - 6
+     - 18
+     - 0
+     - +1.35 uV against 5.0 (ff_hot, rate 0, channel 0); +2.4 uV against 8.9 (ff_hot,
+       rate 1, channel 1)
+     - 77 %
+   * - droop, first frame kept, steps of up to 1 us with the window time points
+     - 70
+     - 210
+     - 0
+     - +0.2 uV against 5.0 (ss_cold, rate 0, channel 0)
+     - 68 %
+
+sample_error, whose 54 runs were compared on the merged extraction before its cut was kept, and
+channel_sample_error, compared at every corner and rate on Magic's extraction, were not run again
+here.
+
+The droop bench with its first frame removed as well, at commit 914f742, was run in the same way
+(``signoff sim signoff/gotsam.toml droop -j 3``) and compared with the same uncut runs. It kept
+36 % of the time points, but 15 of its 210 figures moved past their tolerance: ten of the
+low-supply row at 1024 Hz rose by 10 to 17 % (sample 6 from 245.3 to 270.0 uV, against 24.5 uV),
+three of the 1024 Hz mismatch row at ff_hot fell by 5.0 to 9.1 uV, and two at ss_cold and
+1024 Hz rose by 5.2 uV. That cut was therefore not kept (the note *First frame after the
+operating point*).
+
+Continuous integration with the merged extraction and the shorter benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` was run on 2026-12-25 in a fresh clone at commit 27039d9, under ``env -i`` with an
+empty HOME, on the 8-core machine with nothing else running, timed by ``/usr/bin/time -v``. It
+made the Python environment from requirements.txt, passed the 251 unit tests, and both
+configurations ended SIGNOFF PASS. signoff/gotsam.toml met its 23 rows and caught its three
+planted faults; signoff/channel.toml passed DRC, LVS and extraction, met its rows
+``channel_sample_error`` and ``channel_ring`` (7.77 % at worst, ss_cold and rate 0) and caught
+the crossed X taps. The stretch row ``sndr_stretch`` was missed as before (76.99 dB at ff_hot).
+
+The run took 21.0 minutes of wall time and 128.1 CPU-minutes of user time (1.5 minutes of system
+time besides), against 30 minutes and 200 CPU-minutes, so ``ci_time`` has left
+``signoff/pending``. The rows of signoff/gotsam.toml took 913 s and its three faults 322 s after
+them. The run times below are from ``scripts/run_times.py`` on the clone's
+build/signoff/gotsam and build/signoff/channel; with both configurations running side by side,
+more runs than cores were active at times, so they stand for CPU time only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest, min
+     - Total, min
+     - At 1ceae33, min
+   * - frame
+     - 12
+     - 3.9
+     - 40.4
+     - 239.3
+   * - settling
+     - 6
+     - 3.9
+     - 21.7
+     - 100.7
+   * - sample_error
+     - 54
+     - 0.4
+     - 17.5
+     - 120.7
+   * - droop
+     - 70
+     - 0.3
+     - 14.6
+     - 64.4
+   * - model
+     - 3
+     - 3.4
+     - 9.8
+     -
+   * - power
+     - 1
+     - 6.1
+     - 6.1
+     -
+   * - startup
+     - 3
+     - 1.6
+     - 4.7
+     -
+   * - skew
+     - 3
+     - 0.7
+     - 2.1
+     -
+   * - flow
+     - 1
+     - 1.6
+     - 1.6
+     -
+   * - psrr
+     - 48
+     - 0.0
+     - 1.4
+     -
+   * - stability
+     - 6
+     - 0.1
+     - 0.7
+     -
+   * - logic
+     - 1
+     - 0.1
+     - 0.1
+     -
+   * - channel_sample_error (signoff/channel.toml)
+     - 6
+     - 0.7
+     - 3.4
+     - 11.5
+   * - channel_step (signoff/channel.toml)
+     - 6
+     - 0.2
+     - 1.2
+     -
+   * - all
+     - 220
+     -
+     - 125.3
+     - 607.0
+
+The fault runs are not in the table. The four benches that were cut take 94 minutes against
+525 at 1ceae33. The 72 CPU-minutes left below 200 are the room for the four-channel
+variant.
+
+The README's two commands were shown in fresh clones with an empty HOME: ``make test`` is the
+test command of the CI run above, and ``make frame`` was run on 2026-12-25 in another fresh
+clone of commit 27039d9, under ``env -i`` with an empty HOME. It made build/venv from
+requirements.txt, ran the frame bench at tt, rate 0 and full scale (0.143 mV at worst, as in
+CI) and wrote build/frame.png, in 170 s of wall time and 164 s of user time.

@@ -48,14 +48,7 @@ def make(path, frames=3, errors=None, drop=None, garble=False, spike=0.0):
     columns["mod_reset"] = logic(time, resets)
     code = sum(channel * (logic(time, spans) > 0) for channel, spans in codes.items())
     columns["channel0"], columns["channel1"] = VDD * (code % 2), VDD * (code // 2)
-    if drop:
-        del columns[drop]
-    path = write(path, columns)
-    if garble:
-        lines = path.read_text().split("\n")
-        lines[40] = lines[40].replace("e", "x", 1)
-        path.write_text("\n".join(lines))
-    return path
+    return write(path, columns, drop, 40 if garble else None)
 
 
 def figures(capsys):

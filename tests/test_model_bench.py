@@ -63,14 +63,7 @@ def synthetic(path, plan, extra=None, drop=None, garble=False, mux_error=0.0):
         value = reference if phase is None else reference * (1 + RESIDUE[channel][phase])
         vm[numpy.abs(time - instant) <= 0.21e-9] = value * (1 + mux_error)
     columns["vmp"], columns["vmn"] = 0.9 + vm / 2, 0.9 - vm / 2
-    if drop:
-        del columns[drop]
-    write(path, columns)
-    if garble:
-        lines = path.read_text().split("\n")
-        lines[50] = lines[50].replace("e", "q", 1)
-        path.write_text("\n".join(lines))
-    return path
+    return write(path, columns, drop, 50 if garble else None, "q")
 
 
 @pytest.fixture(scope="module")

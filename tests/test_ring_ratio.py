@@ -30,14 +30,7 @@ def make(path, after, sign=1, length=150e-9, drop=None, garble=False):
     since = numpy.maximum(time - KICK, 0)
     output = sign * numpy.where(time < KICK, 0.0, STEP * after(since))
     columns = {"time": time, "output": output, "kick": KICK + 0 * time}
-    if drop:
-        del columns[drop]
-    write(path, columns)
-    if garble:
-        lines = path.read_text().split("\n")
-        lines[300] = lines[300].replace("e", "x", 1)
-        path.write_text("\n".join(lines))
-    return path
+    return write(path, columns, drop, 300 if garble else None)
 
 
 def ratio(capsys):

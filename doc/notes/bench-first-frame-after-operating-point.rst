@@ -28,3 +28,18 @@ The settling bench runs the sample window of a frame (40 clocks) before its judg
 costs a quarter of the warm-up frame. The same warm-up put the sample_error bench at ff_hot and
 rate 1 within 1.5 uV of its figures with the whole warm-up frame. The runs are in the note
 *Sign-off runs* (section *Shorter benches*).
+
+The droop bench
+---------------
+
+The droop bench was cut in the same way: its first frame removed, so that the hold that it
+judges began in the first frame after the operating point. Without mismatch this moved no
+figure past its tolerance. With the mismatch samples, on the merged extraction, 15 of the 210
+figures moved past theirs: ten of the low-supply row at 1024 Hz, up by 10 to 17 % (sample 6
+from 245.3 to 270.0 uV, against a tolerance of 24.5 uV), three of the 1024 Hz mismatch row at
+ff_hot, down by 5 to 9 uV, and two at ss_cold and 1024 Hz, up by 5.2 uV. The cause is the
+same: the value held after the first frame differs from the later ones, and the droop at the
+low supply follows the held value through the leakage of the clamps. The fix is the same too:
+the droop bench keeps its first frame, and only its 1 us time step in the hold was kept, which
+moved no figure by more than 0.2 uV. Both versions were run with ``signoff sim`` on 2026-12-25
+(the note *Sign-off runs*, section *Cuts checked on the merged extraction*).

@@ -52,37 +52,40 @@ frame timing as the decimator sees it, the electrical table and the main curves.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-25, at commit 1ceae33,
+Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-25, at commit 27039d9,
 which runs `signoff run` on signoff/gotsam.toml and signoff/channel.toml side by side (the note
-*Sign-off runs* in doc/). Each is the worst over the corners tt, ss_cold and ff_hot and over both
+*Sign-off runs* in doc/, section *Continuous integration with the merged extraction and the
+shorter benches*). Each is the worst over the corners tt, ss_cold and ff_hot and over both
 rates, unless the row says otherwise. In the column "Netlist", *extracted* means that the three
-channels were simulated from Magic's extraction of the drawn channel (261 devices each), while
-the bias block, the mux and the routes between blocks stay SPICE netlists with estimated wire
-loads. signoff prints these rows as "met on the schematic" (part of the netlist is not drawn; its
-rule for the label was not looked into). *Schematic* means the SPICE netlists of every block,
-*model* the real-number model with parameters from runs of the extracted channels at the same
-corner, *RTL* the sequencer in Icarus and *routed* the sequencer after the stock flow. Every row
-of both configurations is met, and both end SIGNOFF PASS, except the model's stretch row of
-80 dB, which gates nothing and is listed in `signoff/pending` (the note *Model SNDR against the
-stretch row*).
+channels were simulated from the merged extraction of the drawn channel (Magic's extraction
+with parallel fingers merged: 87 transistors for 237 fingers, the 22 MIM units and 459 wiring
+capacitors), while the bias block, the mux and the routes between blocks stay SPICE netlists
+with estimated wire loads. signoff prints these rows as "met on the schematic" (part of the
+netlist is not drawn; its rule for the label was not looked into). *Schematic* means the SPICE
+netlists of every block, *model* the real-number model with parameters from runs of the
+extracted channels at the same corner, *RTL* the sequencer in Icarus and *routed* the sequencer
+after the stock flow. Every row of both configurations is met, and both end SIGNOFF PASS,
+except the model's stretch row of 80 dB, which gates nothing and is listed in `signoff/pending`
+(the note *Model SNDR against the stretch row*).
 
 | Row | Limit | Worst | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Whole frame, VM against the sampled input (typical) | 1.0 mV | 0.144 mV | tt, full scale, rate 0 | frame | extracted | met |
-| Whole frame, VM against the sampled input | 1.0 mV | 0.332 mV | ff_hot, full scale, rate 1 | frame | extracted | met |
-| Sampled-value error, each channel | 1.0 mV | 0.268 mV | ff_hot, rate 1 | sample_error | extracted | met |
-| Sampled-value error, 8 mismatch samples a corner | 1.0 mV | 0.286 mV | ff_hot, rate 1, sample 6 | sample_error | extracted | met |
+| Whole frame, VM against the sampled input (typical) | 1.0 mV | 0.143 mV | tt, full scale, rate 0 | frame | extracted | met |
+| Whole frame, VM against the sampled input | 1.0 mV | 0.331 mV | ff_hot, full scale, rate 1 | frame | extracted | met |
+| Sampled-value error, each channel | 1.0 mV | 0.249 mV | ff_hot, rate 1 | sample_error | extracted | met |
+| Sampled-value error, 8 mismatch samples a corner | 1.0 mV | 0.263 mV | ff_hot, rate 1, sample 1 | sample_error | extracted | met |
 | Sampled-value error of the drawn channel alone | 1.0 mV | 0.269 mV | ff_hot, rate 1 | channel_sample_error | extracted, channel alone | met |
+| Ring ratio of a small step in hold, drawn channel alone (own row) | 8.7 % | 7.77 % | ss_cold, rate 0 | channel_step | extracted, channel alone | met |
 | Droop over 185 us at 105 C, 4096 Hz | 0.3 mV | 0.013 mV | ss_cold process | droop | extracted | met |
 | Droop over 740 us at 105 C, 1024 Hz | 1.2 mV | 0.014 mV | ff_hot | droop | extracted | met |
-| Droop at 4096 Hz, 8 mismatch samples a corner (own row) | 0.3 mV | 0.016 mV | ss_cold process, sample 6 | droop | extracted | met |
-| Droop at 1024 Hz, 8 mismatch samples a corner (own row) | 1.2 mV | 0.028 mV | ff_hot, sample 6 | droop | extracted | met |
-| Droop at 4096 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 0.3 mV | 0.070 mV | sample 4 | droop | extracted | met |
-| Droop at 1024 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 1.2 mV | 0.287 mV | sample 4 | droop | extracted | met |
+| Droop at 4096 Hz, 8 mismatch samples a corner (own row) | 0.3 mV | 0.018 mV | ss_cold process, sample 4 | droop | extracted | met |
+| Droop at 1024 Hz, 8 mismatch samples a corner (own row) | 1.2 mV | 0.025 mV | ss_cold process, sample 4 | droop | extracted | met |
+| Droop at 4096 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 0.3 mV | 0.074 mV | sample 4 | droop | extracted | met |
+| Droop at 1024 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 1.2 mV | 0.245 mV | sample 6 | droop | extracted | met |
 | Hold settling with the switched modulator load | 0.2 mV | 0.118 mV | ss_cold, rate 1 | settling | extracted | met |
-| PSRR at 2.048 kHz, 8 mismatch samples a corner | 60 dB min | 68.9 dB | ss_cold, rate 0, sample 6 | psrr | extracted | met |
+| PSRR at 2.048 kHz, 8 mismatch samples a corner | 60 dB min | 67.5 dB | ss_cold, rate 0, sample 5 | psrr | extracted | met |
 | Power, 4096 Hz frame | 1.5 mW | 1.252 mW | tt | power | extracted | met |
-| Differential phase margin, sample and hold, with and without load | 60 deg min | 67.3 deg | ff_hot, rate 0 | stability | schematic | met |
+| Differential phase margin, sample and hold, with and without load, and hold with the mux open at three levels | 60 deg min | 66.5 deg | ff_hot, rate 0 | stability | schematic | met |
 | Common-mode phase margin | 45 deg min | 82.5 deg | ss_cold, rate 1 | stability | schematic | met |
 | Start-up after the supply ramp | 20 us | 2.76 us | ss_cold | startup | extracted | met |
 | Sampling skew between channels (stretch), no mismatch samples | 1 ns | 0.277 ns | ss_cold | skew | extracted | met |
@@ -95,22 +98,27 @@ stretch row*).
 | Routed sequencer, hold slack with a 5 % derate | 0 ns min | 0.195 ns | fast Liberty (0.519 ns slow) | flow | routed | met |
 | Routed sequencer, violations after detailed routing | 0 | 0 | sky130hd | flow | routed | met |
 
-The stability bench breaks each loop inside the channel, so it runs on the schematic blocks.
-Since that CI run it also holds the channel with the mux open at three input levels, which puts
-its worst differential margin at 66.5 deg (ff_hot, rate 0), and signoff/channel.toml has a row
-of its own, `channel_ring`, that judges the drawn channel's hold loop closed: the ratio of two
-successive ring extrema after a small step in hold, at most 8.7 %, the ring of a second-order
-loop with 60 degrees. It reads 7.77 % at worst (ss_cold, rate 0, extracted). Both figures come
-from `signoff sim` runs recorded in the note *Sign-off runs*, not from a CI run. The skew row
-runs without mismatch, so its figure is the skew of the three channels at minus full scale,
-zero and plus full scale, with the phase lines' estimated resistance; it is 0.075 ns at tt and
-0.147 ns at ff_hot. The crossings of the ranges outside the locked corners (`make crossings`)
-are in the note *Crossings of the ranges*, from schematic runs; start-up at fs, -40 C and 1.62 V misses there and is listed in
-`signoff/pending`. The four planted faults were caught: the VMID divider (row `droop_4096`),
-the bias block's reference multiplier (row `sndr`), feedback opening with sample (row
-`logic_bench`) and crossed X taps in the layout (LVS of signoff/channel.toml). The same CI run
-took 89 minutes of wall time on 8 cores, longer than the 45 minutes planned, and that miss is
-listed too (the note *Sign-off runs*).
+Against the CI run at commit 1ceae33, on Magic's own extraction and the longer benches, the
+sampled-value error fell from 0.268 to 0.249 mV because its bench now judges the first frame
+after the operating point, which at ff_hot samples up to about 20 uV differently, within the
+tolerance of that cut (the note *Sign-off runs*, section *Shorter benches*). The figures over
+mismatch moved as well (PSRR from 68.9 to 67.5 dB), since the merged netlist has other devices in
+another order and so draws other samples from the same seeds.
+
+The stability bench breaks each loop inside the channel, so it runs on the schematic blocks;
+the drawn channel's hold loop is judged closed by its ring ratio, the ratio of two successive
+ring extrema after a small step in hold, at most 8.7 %, the ring of a second-order loop with
+60 degrees. The skew row runs without mismatch, so its figure is the skew of the three channels
+at minus full scale, zero and plus full scale, with the phase lines' estimated resistance; it is
+0.075 ns at tt and 0.147 ns at ff_hot. The crossings of the ranges outside the locked corners
+(`make crossings`) are in the note *Crossings of the ranges*, from schematic runs; start-up at
+fs, -40 C and 1.62 V misses there and is listed in `signoff/pending`. The four planted faults
+were caught: the VMID divider (row `droop_4096`), the bias block's reference multiplier (row
+`sndr`), feedback opening with sample (row `logic_bench`) and crossed X taps in the layout (LVS
+of signoff/channel.toml). The same CI run took 21.0 minutes of wall time and 128.1 CPU-minutes
+of user time on 8 cores. The OTA offset over mismatch on the merged extraction against Magic's
+own is compared in the note *Sign-off runs*; over 30 seeds its sigma was 27 % above, against
+the 25 % allowed, and that miss is listed in `signoff/pending`.
 
 The note *Switch on-resistance* in doc/ holds the .dc sweep of every switch against its budget,
 and *Design review* the faults found in the plan before design, with the run that covers each.
