@@ -46,8 +46,8 @@ xs1n_p INN sample_p BN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.8
 
 * S2 HOLD SWITCHES
 * 4 um: 0.7 kOhm at ss_cold. Its pole with the capacitance that X presents through the hold pair
-* is not far above the hold loop (8 um moved the hold ring at ss_cold from 180 to 200 MHz and its
-* damping from 0.598 to 0.613 on the schematic), but the ring row is met without that
+* lies near the hold ring, but 8 um moved that ring at ss_cold only from 180 to 200 MHz and its
+* damping from 0.598 to 0.613 (schematic), so 4 um stays
 xs2p_n BP hold_n OUTP VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2p_p BP hold_p OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2n_n BN hold_n OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
