@@ -1226,9 +1226,11 @@ frame, settling and droop were then compared run by run, at every corner, rate, 
 supply and mismatch sample of their rows, with the same benches uncut on the merged extraction.
 The runs before are ``signoff sim signoff/gotsam.toml frame settling droop -j 8``, made on
 2026-12-25 at commit e31cb34, which has the merged extraction and none of the cuts. The runs
-after are those of the CI run at commit 27039d9 below. ``scripts/compare_runs.py`` compared
-every figure with the tolerance of the rule above, taking the limits of the droop rows with
-mismatch from signoff/gotsam.toml.
+after are those of the CI run at commit 27039d9 below.
+``scripts/compare_runs.py BEFORE AFTER --limits signoff/gotsam.limits.toml --limits
+signoff/gotsam.toml --bench frame --bench settling --bench droop`` compared every figure with the
+tolerance of the rule above, taking the limits of the droop rows with mismatch from
+signoff/gotsam.toml.
 
 .. list-table::
    :header-rows: 1

@@ -115,8 +115,9 @@ def run_points(folder):
     return int(found[-1]) if found else None
 
 
-def from_folder(root, limits, only=None):
-    """{(bench, case): {"figures": [(name, value, row)], "seconds": s}} from every run under ROOT/spec, or from those named in only."""
+def from_folder(root, limits, only=None, benches=None):
+    """{(bench, case): {"figures": [(name, value, row)], "seconds": s}} from every run under ROOT/spec, or from those
+    named in only, of every bench or of those named in benches."""
     by_figure, _, corners = limits
     spec = Path(root) / "spec"
     if not spec.is_dir():
@@ -124,6 +125,8 @@ def from_folder(root, limits, only=None):
     found = {}
     for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
         bench = folder.parent.name
+        if benches and bench not in benches:
+            continue
         names = {figure.split(".", 1)[1] for figure in by_figure if figure.split(".", 1)[0] == bench}
         if not names or only is not None and (bench, normal(folder.name)) not in only:
             continue
@@ -137,6 +140,8 @@ def from_folder(root, limits, only=None):
         found[bench, normal(folder.name)] = {"figures": figures, "seconds": run_seconds(folder), "points": run_points(folder)}
     if not found and only is None:
         raise CompareError(f"{root} holds no run of a bench that the limits name")
+    if benches and only is None and (missing := set(benches) - {bench for bench, _ in found}):
+        raise CompareError(f"{root} holds no run of {', '.join(sorted(missing))}")
     return found
 
 
@@ -168,8 +173,12 @@ def from_values(path, limits):
     return found
 
 
-def read(path, limits, only=None):
-    return from_values(path, limits) if Path(path).is_file() else from_folder(path, limits, only)
+def read(path, limits, only=None, benches=None):
+    if Path(path).is_file():
+        if benches:
+            raise CompareError("--bench picks runs from output folders, not from a values.csv")
+        return from_values(path, limits)
+    return from_folder(path, limits, only, benches)
 
 
 def compare(before, after):
@@ -192,13 +201,14 @@ def main(argv=None):
     parser.add_argument("before", help="values.csv, or a signoff output folder holding spec/BENCH/CASE runs")
     parser.add_argument("after", help="the same kind of file or folder, from the cut benches")
     parser.add_argument("--limits", action="append", required=True, help="limits file of the rows; may be repeated")
+    parser.add_argument("--bench", action="append", help="compare only this bench's runs; may be repeated")
     args = parser.parse_args(argv)
     try:
         limits = load_limits(args.limits)
         if Path(args.before).is_file() != Path(args.after).is_file():
             raise CompareError("compare a values.csv with a values.csv, or a folder with a folder")
-        after = read(args.after, limits)
-        before = read(args.before, limits, set(after))
+        after = read(args.after, limits, benches=args.bench)
+        before = read(args.before, limits, set(after), args.bench)
         lines = compare(before, after)
     except CompareError as error:
         print(f"compare_runs: {error}", file=sys.stderr)

@@ -92,6 +92,20 @@ def test_after_may_hold_fewer_runs_and_before_unfinished_ones(tmp_path, capsys):
     assert len(lines) == 1 and lines[0].startswith("bench ss_cold_rate_1") and lines[0].endswith("within")
 
 
+def test_bench_picks_runs_and_leaves_other_benches_unread(tmp_path, capsys):
+    for root in ("before", "after"):
+        run(tmp_path / root, "bench", "tt_rate_0", [("error_mv", 0.15)], rate=0)
+        # a command bench's folder holds no deck, which fails unless the bench is left out
+        (tmp_path / root / "spec" / "command" / "tt").mkdir(parents=True)
+    arguments = [str(tmp_path / "before"), str(tmp_path / "after"), "--limits", LIMITS]
+    assert compare_runs.main(arguments) == 2
+    capsys.readouterr()
+    assert compare_runs.main(arguments + ["--bench", "bench"]) == 0
+    assert "1 figures compared, 0 moved" in capsys.readouterr().out
+    assert compare_runs.main(arguments + ["--bench", "bench", "--bench", "other"]) == 2
+    assert "no run of other" in capsys.readouterr().err
+
+
 def test_values_files_take_the_worst_of_each_case(tmp_path, capsys):
     (tmp_path / "before.csv").write_text("row,where,value,unit,netlist\nerror,tt rate=0,0.15,mV,schematic\n"
                                          "error,tt rate=0,1e-05,mV,schematic\npsrr,tt rate=0,70,dB,schematic\n")

@@ -54,3 +54,9 @@ figure = "bench.error_mv"
 max = 0.01
 unit = "mV"
 stretch = true
+
+[[spec]]
+name = "slack"
+figure = "command.slack_ns"
+min = 0
+unit = "ns"
