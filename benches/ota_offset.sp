@@ -42,12 +42,14 @@ rservo servo xdut.cmc 1G
 
 .control
 op
+* no figure unless the servo holds the output common mode, so a lost operating point fails the run
 let ocm = v(ocm)
 if abs(ocm) > 0.01
   echo "Error: output common mode is $&ocm V from the input common mode"
+else
+  let offset = (v(outp) - v(outn)) * 1e3
+  echo "offset_mv = $&offset"
 end
-let offset = (v(outp) - v(outn)) * 1e3
-echo "offset_mv = $&offset"
 .endc
 
 .end
