@@ -55,8 +55,11 @@ def merge(merged, fingers):
     if (merged.name, merged.ports) != (fingers.name, fingers.ports):
         raise NetlistError("the merged and unmerged extractions have different subcircuit lines")
 
-    lines, claimed = [], set()
+    lines, claimed, wiring = [], set(), []
     for element in merged.elements:
+        if element.name[0] in "Cc":
+            wiring.append(element)
+            continue
         if not element.mos:
             lines.append(element.line)
             continue
@@ -67,6 +70,10 @@ def merge(merged, fingers):
         lines.append(rewrite(element, groups.get(key, [])))
     if left := set(groups) - claimed:
         raise NetlistError(f"{sum(len(groups[key]) for key in left)} fingers have no merged device")
+    # Magic numbers and orders the wiring capacitors differently from one run to the next, which
+    # moves ngspice's figures by up to 2 uV; sorted and renumbered, the netlist is the same each time.
+    wiring.sort(key=lambda capacitor: (sorted(capacitor.nodes), capacitor.value, capacitor.nodes))
+    lines += [f"C{number} {' '.join(capacitor.nodes)} {capacitor.line.split()[3]}" for number, capacitor in enumerate(wiring)]
     return lines
 
 

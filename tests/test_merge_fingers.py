@@ -75,3 +75,18 @@ def test_a_garbled_or_missing_input_fails(tmp_path, capsys, merged, fingers):
     assert status == 1
     assert capsys.readouterr().err.startswith("merge_fingers: ")
     assert not output.exists()
+
+
+def test_wiring_capacitors_come_out_the_same_in_any_order(tmp_path):
+    text = (CASES / "magic.spice").read_text()
+    shuffled = tmp_path / "shuffled.spice"
+    shuffled.write_text(text.replace("C0 A B 1.5f\nC1 A VSS 0.25f\nC2 G VSS 0 $ **FLOATING",
+                                     "C7 G VSS 0\nC3 A VSS 0.25f\nC9 A B 1.5f"))
+    assert "C9 A B 1.5f" in shuffled.read_text()
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    first = merge(tmp_path / "a", CASES / "magic.spice")
+    second = merge(tmp_path / "b", shuffled)
+    assert first[0] == second[0] == 0
+    assert first[1].read_text() == second[1].read_text()
+    assert "C0 A B 1.5f" in first[1].read_text()
