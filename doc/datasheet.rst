@@ -161,7 +161,7 @@ test length.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``.ci/run`` in a fresh clone at commit 27039d9, which runs
+Every figure below comes from one ``.ci/run`` in a fresh clone at commit 980eaf8, which runs
 ``signoff run`` on signoff/gotsam.toml and signoff/channel.toml. Each is the worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
 105 C, passives low) and over both rates, unless the condition says otherwise. In the column
@@ -331,7 +331,7 @@ Main curves
 -----------
 
 The curves are drawn by ``make datasheet`` from the runs of ``make test``; those below come from
-the CI run at commit 27039d9.
+the CI run at commit 980eaf8.
 
 .. figure:: frame_tt.png
 

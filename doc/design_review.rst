@@ -306,7 +306,8 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
        Magic's own), and then each bench is cut to the clocks that its figure needs.
      - The note *Sign-off runs* (sections *Merged extraction of the drawn channel*, *Shorter
        benches* and *Continuous integration with the merged extraction and the shorter
-       benches*: 21.0 minutes of wall time and 128.1 CPU-minutes on 8 cores).
+       benches*: three runs of 21.0 to 28.3 minutes of wall time and 128.1 to 162.1 CPU-minutes
+       on 8 cores).
    * - D31
      - A check of merged fingers on width and length alone cannot see wrong mismatch scaling. The
        input pair written as M=16 without mult draws the spread of one finger (1.63 mV against

@@ -1276,108 +1276,144 @@ operating point*).
 Continuous integration with the merged extraction and the shorter benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``.ci/run`` was run on 2026-12-25 in a fresh clone at commit 27039d9, under ``env -i`` with an
-empty HOME, on the 8-core machine with nothing else running, timed by ``/usr/bin/time -v``. It
-made the Python environment from requirements.txt, passed the 251 unit tests, and both
-configurations ended SIGNOFF PASS. signoff/gotsam.toml met its 23 rows and caught its three
-planted faults; signoff/channel.toml passed DRC, LVS and extraction, met its rows
-``channel_sample_error`` and ``channel_ring`` (7.77 % at worst, ss_cold and rate 0) and caught
-the crossed X taps. The stretch row ``sndr_stretch`` was missed as before (76.99 dB at ff_hot).
+``.ci/run`` was run three times on 2026-12-25, each in a fresh clone under ``env -i`` with an
+empty HOME, on the 8-core machine with nothing else of ours running, timed by
+``/usr/bin/time -v``. Each made the Python environment from requirements.txt, passed the unit
+tests, and ended SIGNOFF PASS on both configurations. signoff/gotsam.toml met its 23 rows and
+caught its three planted faults; signoff/channel.toml passed DRC, LVS and extraction, met its
+rows ``channel_sample_error`` and ``channel_ring`` (7.77 % at worst, ss_cold and rate 0) and
+caught the crossed X taps. The stretch row ``sndr_stretch`` was missed as before (76.99 dB at
+ff_hot).
 
-The run took 21.0 minutes of wall time and 128.1 CPU-minutes of user time (1.5 minutes of system
-time besides), against 30 minutes and 200 CPU-minutes, so ``ci_time`` has left
-``signoff/pending``. The rows of signoff/gotsam.toml took 913 s and its three faults 322 s after
-them. The run times below are from ``scripts/run_times.py`` on the clone's
-build/signoff/gotsam and build/signoff/channel; with both configurations running side by side,
-more runs than cores were active at times, so they stand for CPU time only roughly.
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Unit tests
+     - Wall time, min
+     - User time, CPU-min
+     - Rows of signoff/gotsam.toml, s
+     - Its faults, s
+   * - 27039d9
+     - 251
+     - 21.0
+     - 128.1
+     - 913
+     - 322
+   * - 1d36aae
+     - 252
+     - 28.3
+     - 162.1
+     - 1291
+     - 374
+   * - 980eaf8
+     - 253
+     - 24.7
+     - 149.1
+     - 1109
+     - 338
+
+The three commits run the same benches on the same netlists; between them came only records
+and plots, a comment beside S2, ``compare_runs.py`` and two tests, the helper of the test
+waveforms, the design aid ``ota_offset`` and, at 980eaf8, the fixed order of
+the wiring capacitors (the note *Order of the wiring capacitors in the extraction*), which
+moved no worst figure at the digits of the README. Their user time still differs by a quarter
+for the same work: the frame runs alone took 40.4, 63.2 and 52.6 minutes. The machine's speed
+changed between the runs; the cause was not found (its steal counter stayed at about 3 % since
+boot). All three are within 30 minutes and 200 CPU-minutes, so ``ci_time`` has left
+``signoff/pending``; the slowest left 1.7 minutes of wall time, and two of the three exceed the
+150 CPU-minutes aimed at by 12 at most. The system time was 1.5 to 1.7 minutes besides.
+
+The run times below are from ``scripts/run_times.py`` on each clone's build/signoff/gotsam and
+build/signoff/channel; with both configurations running side by side, more runs than cores were
+active at times, so they stand for CPU time only roughly. The fault runs are not in the table.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Longest, min
-     - Total, min
+     - 27039d9, min
+     - 980eaf8, min
      - At 1ceae33, min
    * - frame
      - 12
-     - 3.9
      - 40.4
+     - 52.6
      - 239.3
    * - settling
      - 6
-     - 3.9
      - 21.7
+     - 25.3
      - 100.7
    * - sample_error
      - 54
-     - 0.4
      - 17.5
+     - 24.4
      - 120.7
    * - droop
      - 70
-     - 0.3
      - 14.6
+     - 16.9
      - 64.4
    * - model
      - 3
-     - 3.4
      - 9.8
+     - 10.6
      -
    * - power
      - 1
      - 6.1
-     - 6.1
+     - 5.9
      -
    * - startup
      - 3
-     - 1.6
+     - 4.7
      - 4.7
      -
    * - skew
      - 3
-     - 0.7
      - 2.1
+     - 2.0
      -
    * - flow
      - 1
      - 1.6
-     - 1.6
+     - 1.5
      -
    * - psrr
      - 48
-     - 0.0
      - 1.4
+     - 1.6
      -
    * - stability
      - 6
-     - 0.1
+     - 0.7
      - 0.7
      -
    * - logic
      - 1
      - 0.1
-     - 0.1
+     - 0.0
      -
    * - channel_sample_error (signoff/channel.toml)
      - 6
-     - 0.7
      - 3.4
+     - 4.5
      - 11.5
    * - channel_step (signoff/channel.toml)
      - 6
-     - 0.2
      - 1.2
+     - 1.5
      -
    * - all
      - 220
-     -
      - 125.3
+     - 152.4
      - 607.0
 
-The fault runs are not in the table. The four benches that were cut take 94 minutes against
-525 at 1ceae33. The 72 CPU-minutes left below 200 are the room for the four-channel
-variant.
+The four benches that were cut take 94 to 119 minutes against 525 at 1ceae33. The README's
+table and the datasheet give the figures of the run at 980eaf8.
 
 The README's two commands were shown in fresh clones with an empty HOME: ``make test`` is the
 test command of the CI run above, and ``make frame`` was run on 2026-12-25 in another fresh

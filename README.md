@@ -52,7 +52,7 @@ frame timing as the decimator sees it, the electrical table and the main curves.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-25, at commit 27039d9,
+Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-25, at commit 980eaf8,
 which runs `signoff run` on signoff/gotsam.toml and signoff/channel.toml side by side (the note
 *Sign-off runs* in doc/, section *Continuous integration with the merged extraction and the
 shorter benches*). Each is the worst over the corners tt, ss_cold and ff_hot and over both
@@ -115,7 +115,7 @@ at minus full scale, zero and plus full scale, with the phase lines' estimated r
 fs, -40 C and 1.62 V misses there and is listed in `signoff/pending`. The four planted faults
 were caught: the VMID divider (row `droop_4096`), the bias block's reference multiplier (row
 `sndr`), feedback opening with sample (row `logic_bench`) and crossed X taps in the layout (LVS
-of signoff/channel.toml). The same CI run took 21.0 minutes of wall time and 128.1 CPU-minutes
+of signoff/channel.toml). The same CI run took 24.7 minutes of wall time and 149.1 CPU-minutes
 of user time on 8 cores. The OTA offset over mismatch on the merged extraction against Magic's
 own is compared in the note *Sign-off runs*; over 30 seeds its sigma was 27 % above, against
 the 25 % allowed, and that miss is listed in `signoff/pending`.
