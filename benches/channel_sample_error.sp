@@ -2,7 +2,8 @@ Gotsam sampled-value error of one channel alone, with its real loads
 
 .include ../circuit/gotsam_channel.sp
 .include ../circuit/gotsam_bias.sp
-.include ../circuit/gotsam_mux.sp
+.include ../circuit/gotsam_bias_output.sp
+.include ../circuit/gotsam_mux_input.sp
 .include modulator_load.sp
 .include sources.sp
 .include channel_phases.sp

@@ -2,7 +2,8 @@ Gotsam small step of one channel in hold with the mux open, read as a ring ratio
 
 .include ../circuit/gotsam_channel.sp
 .include ../circuit/gotsam_bias.sp
-.include ../circuit/gotsam_mux.sp
+.include ../circuit/gotsam_bias_output.sp
+.include ../circuit/gotsam_mux_input.sp
 .include modulator_load.sp
 .include sources.sp
 

@@ -2,7 +2,8 @@ Gotsam OTA offset of one channel in sample, by operating point
 
 .include ../circuit/gotsam_channel.sp
 .include ../circuit/gotsam_bias.sp
-.include ../circuit/gotsam_mux.sp
+.include ../circuit/gotsam_bias_output.sp
+.include ../circuit/gotsam_mux_input.sp
 .include modulator_load.sp
 .include sources.sp
 

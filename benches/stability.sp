@@ -47,11 +47,16 @@ xcmfb vdd 0 outp outn cmcf vbn inp inn refresh transfer gotsam_cmfb
 xhold xps bp xns bn gotsam_hold_pair
 
 * BIAS, MUX AND MODULATOR
-xbias vdd 0 iref half hi hi hi ib ib1 ib2 vmid gotsam_bias
+xbias vdd 0 iref half vcas vmid gotsam_bias
+xbias_output0 vdd 0 iref vcas hi ib gotsam_bias_output
+xbias_output1 vdd 0 iref vcas hi ib1 gotsam_bias_output
+xbias_output2 vdd 0 iref vcas hi ib2 gotsam_bias_output
 vactive hi 0 {vdd}
 rib1 ib1 vdd 100k
 rib2 ib2 vdd 100k
-xmux vdd 0 outp outn vcm vcm vcm vcm vmp vmn vmid sel0 0 0 gotsam_mux
+xmux_input0 vdd 0 outp outn vmp vmn vmid sel0 gotsam_mux_input
+xmux_input1 vdd 0 vcm vcm vmp vmn vmid 0 gotsam_mux_input
+xmux_input2 vdd 0 vcm vcm vmp vmn vmid 0 gotsam_mux_input
 xload vdd 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
 
 * PROBES

@@ -52,9 +52,9 @@ xload supply 0 vmp vmn vcm phi1 phi2 gotsam_modulator_load
 set wr_singlescale
 set wr_vecnames
 save vdd clk inp0 inn0 inp1 inn1 inp2 inn2 xdut.outp0 xdut.outn0 xdut.outp1 xdut.outn1 xdut.outp2 xdut.outn2
-+ @m.xdut.xbias.xhold0_cascode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xactive0_steer.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xbias.xhold1_cascode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xactive1_steer.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xbias.xhold2_cascode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xactive2_steer.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias_output0.xhold_cascode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias_output0.xactive_steer.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias_output1.xhold_cascode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias_output1.xactive_steer.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias_output2.xhold_cascode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias_output2.xactive_steer.msky130_fd_pr__nfet_01v8[id]
 run
 let icm0 = 0.5*(v(inp0) + v(inn0))
 let icm1 = 0.5*(v(inp1) + v(inn1))
@@ -62,9 +62,9 @@ let icm2 = 0.5*(v(inp2) + v(inn2))
 let ocm0 = 0.5*(v(xdut.outp0) + v(xdut.outn0))
 let ocm1 = 0.5*(v(xdut.outp1) + v(xdut.outn1))
 let ocm2 = 0.5*(v(xdut.outp2) + v(xdut.outn2))
-let ib0 = @m.xdut.xbias.xhold0_cascode.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xactive0_steer.msky130_fd_pr__nfet_01v8[id]
-let ib1 = @m.xdut.xbias.xhold1_cascode.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xactive1_steer.msky130_fd_pr__nfet_01v8[id]
-let ib2 = @m.xdut.xbias.xhold2_cascode.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xactive2_steer.msky130_fd_pr__nfet_01v8[id]
+let ib0 = @m.xdut.xbias_output0.xhold_cascode.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias_output0.xactive_steer.msky130_fd_pr__nfet_01v8[id]
+let ib1 = @m.xdut.xbias_output1.xhold_cascode.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias_output1.xactive_steer.msky130_fd_pr__nfet_01v8[id]
+let ib2 = @m.xdut.xbias_output2.xhold_cascode.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias_output2.xactive_steer.msky130_fd_pr__nfet_01v8[id]
 let supply = v(vdd)
 wrdata startup.dat supply clk icm0 icm1 icm2 ocm0 ocm1 ocm2 ib0 ib1 ib2
 * In batch mode ngspice runs the analysis again after .control, so stop here.

@@ -1,6 +1,6 @@
 Switch on-resistance over the signal range
 .include ../circuit/gotsam_switches.sp
-.include ../circuit/gotsam_mux.sp
+.include ../circuit/gotsam_mux_input.sp
 
 * SUPPLY AND SWEPT NODE
 * Every node that is not measured sits at the swept level, so the open switches carry
@@ -24,13 +24,19 @@ ifeedback_p feedback_xp 0 10u
 ifeedback_n feedback_xn 0 10u
 
 * MUX, EACH CHANNEL IN TURN
-xselect0 vdd 0 level level level level level level select0_vmp select0_vmn level vdd 0 0 gotsam_mux
+xselect0_input0 vdd 0 level level select0_vmp select0_vmn level vdd gotsam_mux_input
+xselect0_input1 vdd 0 level level select0_vmp select0_vmn level 0 gotsam_mux_input
+xselect0_input2 vdd 0 level level select0_vmp select0_vmn level 0 gotsam_mux_input
 iselect0_p select0_vmp 0 10u
 iselect0_n select0_vmn 0 10u
-xselect1 vdd 0 level level level level level level select1_vmp select1_vmn level 0 vdd 0 gotsam_mux
+xselect1_input0 vdd 0 level level select1_vmp select1_vmn level 0 gotsam_mux_input
+xselect1_input1 vdd 0 level level select1_vmp select1_vmn level vdd gotsam_mux_input
+xselect1_input2 vdd 0 level level select1_vmp select1_vmn level 0 gotsam_mux_input
 iselect1_p select1_vmp 0 10u
 iselect1_n select1_vmn 0 10u
-xselect2 vdd 0 level level level level level level select2_vmp select2_vmn level 0 0 vdd gotsam_mux
+xselect2_input0 vdd 0 level level select2_vmp select2_vmn level 0 gotsam_mux_input
+xselect2_input1 vdd 0 level level select2_vmp select2_vmn level 0 gotsam_mux_input
+xselect2_input2 vdd 0 level level select2_vmp select2_vmn level vdd gotsam_mux_input
 iselect2_p select2_vmp 0 10u
 iselect2_n select2_vmn 0 10u
 

@@ -2,7 +2,8 @@
 
 .include gotsam_channel.sp
 .include gotsam_bias.sp
-.include gotsam_mux.sp
+.include gotsam_bias_output.sp
+.include gotsam_mux_input.sp
 
 .subckt gotsam VDD VSS INP0 INN0 INP1 INN1 INP2 INN2 VMP VMN IREF
 + SAMPLE FEEDBACK HOLD SEL0 SEL1 SEL2 ACTIVE0 ACTIVE1 ACTIVE2 REFRESH TRANSFER HALF
@@ -12,9 +13,16 @@ xchannel0 VDD VSS INP0 INN0 OUTP0 OUTN0 IB0 VMID sample0 feedback0 hold0 refresh
 xchannel1 VDD VSS INP1 INN1 OUTP1 OUTN1 IB1 VMID sample1 feedback1 hold1 refresh1 transfer1 gotsam_channel
 xchannel2 VDD VSS INP2 INN2 OUTP2 OUTN2 IB2 VMID sample2 feedback2 hold2 refresh2 transfer2 gotsam_channel
 
-* shared blocks
-xbias VDD VSS IREF HALF ACTIVE0 ACTIVE1 ACTIVE2 IB0 IB1 IB2 VMID gotsam_bias
-xmux VDD VSS OUTP0 OUTN0 OUTP1 OUTN1 OUTP2 OUTN2 VMP VMN VMID SEL0 SEL1 SEL2 gotsam_mux
+* bias and its output slices
+xbias VDD VSS IREF HALF vcas VMID gotsam_bias
+xbias_output0 VDD VSS IREF vcas ACTIVE0 IB0 gotsam_bias_output
+xbias_output1 VDD VSS IREF vcas ACTIVE1 IB1 gotsam_bias_output
+xbias_output2 VDD VSS IREF vcas ACTIVE2 IB2 gotsam_bias_output
+
+* mux slices
+xmux_input0 VDD VSS OUTP0 OUTN0 VMP VMN VMID SEL0 gotsam_mux_input
+xmux_input1 VDD VSS OUTP1 OUTN1 VMP VMN VMID SEL1 gotsam_mux_input
+xmux_input2 VDD VSS OUTP2 OUTN2 VMP VMN VMID SEL2 gotsam_mux_input
 
 xwires VSS OUTP0 OUTN0 OUTP1 OUTN1 OUTP2 OUTN2 VMP VMN IB0 IB1 IB2 VMID
 + SAMPLE FEEDBACK HOLD REFRESH TRANSFER
