@@ -1420,3 +1420,70 @@ test command of the CI run above, and ``make frame`` was run on 2026-12-25 in an
 clone of commit 27039d9, under ``env -i`` with an empty HOME. It made build/venv from
 requirements.txt, ran the frame bench at tt, rate 0 and full scale (0.143 mV at worst, as in
 CI) and wrote build/frame.png, in 170 s of wall time and 164 s of user time.
+
+Mux and bias in slices
+~~~~~~~~~~~~~~~~~~~~~~
+
+The mux was split into one input slice a channel (gotsam_mux_input: the T-switch pair, its
+driver and its clamps) and the bias block's outputs into one slice a channel
+(gotsam_bias_output: the hold and active units, their steering and the active driver), placed
+three times in gotsam. No device changed. ``signoff run signoff/gotsam.toml`` was run once on
+2026-12-25 in a fresh clone of f0b8092 after ``make all``, with other work of ours on the
+machine, and its values.csv compared figure by figure with that of the CI run at 980eaf8 above.
+All 23 rows were met, as before. Every figure was paired with the one printed in the same place,
+694 in all; the three cases where the two runs printed a different number of distinct droop
+values were compared on the worst value only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Figures
+     - Largest change
+   * - power, sndr, sndr_stretch, model_agreement, stability_dm, stability_cm, startup,
+       logic_bench, logic_reset, flow_setup, flow_hold, flow_routing
+     - 119
+     - 0
+   * - droop_4096, droop_1024
+     - 18
+     - 0.00002 uV
+   * - function_tt, function
+     - 42
+     - 0.44 uV
+   * - sample_error
+     - 18
+     - 0.6 uV
+   * - settling
+     - 18
+     - 1.9 uV
+   * - skew
+     - 3
+     - 0.06 ps
+   * - sample_error_mismatch
+     - 144
+     - 2.3 uV
+   * - droop_4096_mismatch, droop_1024_mismatch
+     - 141
+     - 2.2 uV
+   * - droop_4096_low_supply, droop_1024_low_supply
+     - 48
+     - 38.7 uV
+   * - psrr
+     - 144
+     - 1.09 dB
+
+Every figure without mismatch agrees within 1.9 uV, inside the 5 uV of numerical noise. The rows
+over mismatch samples moved further: the worst PSRR went from 67.489 to 67.477 dB, and the worst
+droop at 1.62 V and 1024 Hz from 245.3 to 226.3 uV, while the single samples moved by up to
+1.09 dB and 38.7 uV. The kit draws each device's mismatch in the order of the flattened netlist,
+and the slices put the bias block's devices in another order (the half driver, reference,
+cascode bias and VMID divider first, then each channel's driver and units), so the same seeds
+deal the bias block other draws; the VMID divider's draw sets the leakage that the droop rows at
+1.62 V see. To show that this is the only cause, the single bias file of 980eaf8 was reordered
+line by line into the order of the slices, with no other change, and
+``signoff sim signoff/gotsam.toml psrr --corner ss_cold -j 4`` run on it: its 16 runs (8 samples,
+both rates) gave exactly the figures of the split netlist, which differ from those of 980eaf8 by
+up to 1.09 dB. No order of the slices can give the old one, since each channel's active driver
+came before the reference in the single file and its units after it. The mismatch figures
+therefore stand as new draws of the same spread, and the comparison without mismatch as the
+check that nothing changed.
