@@ -13,9 +13,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The post scripts of the benches run as python3, so the environment's comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout model logic flow datasheet frame test pytest signoff phases ron crossings slots clean
+.PHONY: all layout model logic flow datasheet frame neutral test pytest signoff phases ron crossings slots clean
 
-all: build/gotsam_sequencer.vvp build/layout/gotsam_channel.gds
+all: build/gotsam_sequencer.vvp build/gotsam_neutral_sequencer.vvp build/layout/gotsam_channel.gds
 
 include rtl/build.mk
 
@@ -50,11 +50,13 @@ model: all $(VENV)/ready
 # SEQUENCER LOGIC BENCH AND RESET TEST
 logic: $(VENV)/ready
 	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) scripts/logic_bench.py --channels 4
 
 # SEQUENCER THROUGH THE STOCK FLOW
 flow:
 	flow/run.sh
 	$(PYTHON_EXE) scripts/plot_layout.py build/flow/results/sky130hd/gotsam_sequencer/base/6_final.gds doc/sequencer_layout.png 600
+	flow/run.sh neutral
 
 # DATASHEET CURVES FROM THE RUNS OF MAKE TEST
 RUNS ?= build/signoff/gotsam/spec
@@ -70,8 +72,13 @@ datasheet: build/layout/gotsam_channel.gds $(VENV)/ready
 # GENERATED BENCH PHASES
 PHASES := benches/settling_phases.sp benches/sample_error_phases.sp benches/skew_phases.sp \
 	benches/droop_phases.sp benches/channel_phases.sp
+NEUTRAL_PHASES := benches/neutral/settling_phases.sp benches/neutral/sample_error_phases.sp \
+	benches/neutral/skew_phases.sp benches/neutral/droop_phases.sp
 
-phases: $(PHASES)
+phases: $(PHASES) $(NEUTRAL_PHASES)
+
+benches/neutral/%_phases.sp: scripts/phases.py | $(VENV)/ready
+	$(PYTHON) scripts/phases.py $* --channels 4 > $@
 
 benches/%_phases.sp: scripts/phases.py | $(VENV)/ready
 	$(PYTHON) scripts/phases.py $* > $@
@@ -80,6 +87,13 @@ benches/%_phases.sp: scripts/phases.py | $(VENV)/ready
 frame: all $(VENV)/ready
 	$(SIGNOFF) sim signoff/gotsam.toml frame --corner tt --at rate=0 --at fullscale=1
 	$(PYTHON) scripts/plot_frame.py build/signoff/gotsam.sim.frame build/frame.png
+
+# EVERY ROW OF THE THREE-CHANNEL CONFIGURATION ON THE FOUR-CHANNEL MACRO, OUTSIDE CI
+NEUTRAL_BENCHES := frame power startup sample_error droop settling psrr stability skew model logic flow
+
+neutral: all $(VENV)/ready
+	@mkdir -p build
+	$(SIGNOFF) sim benches/neutral/sweep.toml $(NEUTRAL_BENCHES) -j 8 --out build/neutral | tee build/neutral.log
 
 # SWITCH ON-RESISTANCE AT SS_COLD AND TT
 ron: all $(VENV)/ready
@@ -112,17 +126,22 @@ test: pytest signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, since the drawn channel's is small.
+# The configurations run side by side, and GNU time records each one's CPU time.
+TIME := /usr/bin/time
+
 signoff: all $(VENV)/ready
 	@mkdir -p build
+	@test -x $(TIME) || { echo "signoff: $(TIME) is missing, so no CPU time can be recorded" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+		( $(TIME) -v -o build/signoff-$$name.time $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; \
+		  echo $$? > build/signoff-$$name.status ) & \
 	done; wait; \
 	status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "== $$config"; cat build/signoff-$$name.log; \
+		grep -E "User time|System time|Elapsed" build/signoff-$$name.time || status=1; \
 		[ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
 	done; \
 	exit $$status

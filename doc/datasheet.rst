@@ -1,10 +1,13 @@
 Gotsam datasheet
 ================
 
-Gotsam is a three-channel simultaneous sample-and-hold with an output multiplexer on SKY130. It
-samples the R, S and T phase voltages of a polyphase energy meter on one clock edge, holds them,
-and presents them one after another on VM to a single incremental delta-sigma modulator, which
-converts each channel in its own slot of the frame.
+Gotsam is a simultaneous sample-and-hold with an output multiplexer on SKY130. It samples the
+R, S and T phase voltages of a polyphase energy meter on one clock edge, holds them, and
+presents them one after another on VM to a single incremental delta-sigma modulator, which
+converts each channel in its own slot of the frame. It comes as two macros built from the same
+cells: gotsam has three channels, and gotsam_neutral adds a fourth for the neutral current,
+sampled on the same edge and converted in a fourth slot of the same frame. Everything below
+applies to both unless a section names one.
 
 Each channel is a fully differential flip-around sample-and-hold with a 2 x 10 pF hold pair, a
 folded-cascode OTA and a switched-capacitor CMFB. In the sample window the OTA is in unity
@@ -28,10 +31,14 @@ Block diagram
                       ^ ACTIVE0..2, HALF
     CLK, RST_N, RATE, TEST_LENGTH --> [ sequencer ] --> MOD_RESET, CHANNEL[1:0]
 
-The sequencer is synthesisable SystemVerilog (rtl/gotsam_sequencer.sv) and drives the switch
-drivers of the analog core. Each OTA runs at full bias in the sample window and in its own
-conversion slot, and at about a third of it otherwise. Channels 1 and 2 return to full bias 16
-clocks before their slots, so their OTAs have settled by the first conversion clock.
+gotsam_neutral adds channel 3 (INP3/INN3), a fourth mux input and a fourth bias output, and
+its sequencer drives SEL3, ACTIVE3 and a three-bit CHANNEL.
+
+The sequencer is synthesisable SystemVerilog (rtl/gotsam_sequencer.sv, with CHANNELS = 3 or 4)
+and drives the switch drivers of the analog core. Each OTA runs at full bias in the sample
+window and in its own conversion slot, and at a lower hold bias otherwise: a third of full bias
+in gotsam, a fifth in gotsam_neutral. Every channel but channel 0 returns to full bias 16 clocks
+before its slot, so its OTA has settled by the first conversion clock.
 
 Pins
 ----
@@ -73,6 +80,22 @@ Pins
    * - CHANNEL[1:0]
      - output
      - the channel on VM, 3 while none is
+
+gotsam_neutral has the same pins with these differences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Pin
+     - Direction
+     - Description
+   * - INP3, INN3
+     - input
+     - neutral current channel, 1.2 Vpp differential full scale about a 0.9 V common mode
+   * - CHANNEL[2:0]
+     - output
+     - the channel on VM, 7 while none is
 
 Frame timing
 ------------
@@ -157,6 +180,61 @@ The test length keeps the structure of the frame with a 40-clock window and 32-c
 conversions, so a whole frame takes 12.7 us. The sample instant, the hold and the slots work as
 in the full frames, and RATE = 1 still halves the OTA bias. The whole-circuit benches run at the
 test length.
+
+Four-channel frame
+~~~~~~~~~~~~~~~~~~
+
+gotsam_neutral keeps the frame rate, so its window and its four conversions are shorter. Every
+rule above holds with a fourth slot: slot k begins at N_s + k (8 + N_c) for k = 0 to 3, and
+CHANNEL is 7 in reset, in the sample window and after slot 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - RATE
+     - TEST_LENGTH
+     - Sample window N_s
+     - Conversion N_c
+     - Slot
+     - Frame
+     - Last hold
+   * - 4096 Hz
+     - 0
+     - 0
+     - 736 clocks
+     - 576 clocks
+     - 584 clocks
+     - 3072 clocks, 244.1 us
+     - 2336 clocks, 185.6 us
+   * - 1024 Hz
+     - 1
+     - 0
+     - 3040 clocks
+     - 2304 clocks
+     - 2312 clocks
+     - 12288 clocks, 976.6 us
+     - 9248 clocks, 735.0 us
+   * - test length
+     - 0 or 1
+     - 1
+     - 40 clocks
+     - 32 clocks
+     - 40 clocks
+     - 200 clocks, 15.9 us
+     - 160 clocks, 12.7 us
+
+The decimator must know which macro it serves. A conversion of gotsam_neutral is 576 clocks at
+4096 Hz and 2304 clocks at 1024 Hz, three quarters of the 768 and 3072 clocks of gotsam, so the
+decimation filter and the scaling of its result are set for that length. Both sample windows
+are multiples of 4 clocks, so the CMFB's last refresh keeps its 4-clock guard before the
+feedback edge.
+
+::
+
+    clock      | 0 .. 735 | slot 0        | slot 1        | slot 2        | slot 3        |
+    CHANNEL    |  7       |  0            |  1            |  2            |  3            | 7
+    MOD_RESET  |  1       | 1 x8 | 0 x576 | 1 x8 | 0 x576 | 1 x8 | 0 x576 | 1 x8 | 0 x576 | 1
 
 Electrical characteristics
 --------------------------

@@ -327,8 +327,12 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
        channels' active lines stuck high.
      - medium
      - The variant's power row is 1.5 mW at tt, with a planted fault that holds active[3] high.
-     - Not built yet. It comes with the four-channel variant, which stands in
-       ``signoff/pending``.
+       Built from the three-channel slices, the variant took 1.561 mW, so its own bias output
+       slice holds at a fifth of full bias (1.415 mW); a quarter gave 1.506 mW and a sixth let
+       the held value leak 0.51 mV over the 1024 Hz hold at ff_hot (the note *Power of the
+       four-channel macro*).
+     - Row ``power`` of signoff/gotsam_neutral.toml and its fault ``active3_held_high``; the note
+       *Sign-off runs*, section *Four-channel macro*.
    * - D33
      - A warm-up cut checked at one corner with a tenth of the margin as tolerance would pass at
        ff_hot, where start-up is fastest, and would let droop_1024 move from 14 uV to 133 uV.

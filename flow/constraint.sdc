@@ -1,4 +1,4 @@
-current_design gotsam_sequencer
+current_design $::env(DESIGN_NAME)
 
 # CLOCK
 set period 79.473
@@ -12,8 +12,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORT DRIVE AND LOAD
-# The phase lines run across the three channels to their switch drivers, so each load counts the
-# driver gates and a few hundred microns of line.
+# The phase lines run across the three or four channels to their switch drivers, so each load
+# counts the driver gates and a few hundred microns of line.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.05 [all_outputs]
 

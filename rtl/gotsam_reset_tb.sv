@@ -2,29 +2,33 @@
 
 `timescale 1ns / 1ps
 
-module gotsam_reset_tb;
+module gotsam_reset_tb #(
+    parameter int CHANNELS = 3
+);
 
   localparam real PERIOD = 1e3 / 12.582912;  // ns
   localparam int LISTED = 100;  // unknown bits printed in full
   localparam int MINIMUM_CLOCKS = 20000;
+  localparam int CHANNEL_BITS = $clog2(CHANNELS + 1);
+  localparam int OUTPUTS = 2 * CHANNELS + 7 + CHANNEL_BITS;
 
   // DEVICE
-  logic       clk;
-  logic       rst_n;
-  logic       rate;
-  logic       test_length;
-  wire        sample;
-  wire        feedback;
-  wire        hold;
-  wire  [2:0] select;
-  wire  [2:0] active;
-  wire        cmfb_refresh;
-  wire        cmfb_transfer;
-  wire        half;
-  wire        mod_reset;
-  wire  [1:0] channel;
+  logic                    clk;
+  logic                    rst_n;
+  logic                    rate;
+  logic                    test_length;
+  wire                     sample;
+  wire                     feedback;
+  wire                     hold;
+  wire  [CHANNELS-1:0]     select;
+  wire  [CHANNELS-1:0]     active;
+  wire                     cmfb_refresh;
+  wire                     cmfb_transfer;
+  wire                     half;
+  wire                     mod_reset;
+  wire  [CHANNEL_BITS-1:0] channel;
 
-  gotsam_sequencer sequencer (
+  gotsam_sequencer #(.CHANNELS(CHANNELS)) sequencer (
       .clk, .rst_n, .rate, .test_length, .sample, .feedback, .hold, .select, .active,
       .cmfb_refresh, .cmfb_transfer, .half, .mod_reset, .channel
   );
@@ -43,17 +47,24 @@ module gotsam_reset_tb;
   bit    checking = 0;
   string phase_name = "power-up";
 
+  function automatic string output_name(input int bit_index);
+    string names[7] = '{"mod_reset", "half", "cmfb_transfer", "cmfb_refresh", "hold", "feedback", "sample"};
+    int    rest = bit_index - CHANNEL_BITS;
+    if (rest < 0) return $sformatf("channel[%0d]", bit_index);
+    if (rest < 4) return names[rest];
+    if (rest < 4 + CHANNELS) return $sformatf("active[%0d]", rest - 4);
+    if (rest < 4 + 2 * CHANNELS) return $sformatf("select[%0d]", rest - 4 - CHANNELS);
+    return names[rest - 2 * CHANNELS];
+  endfunction
+
   task automatic check(input string where);
-    logic [14:0] bits = {sample, feedback, hold, select, active, cmfb_refresh, cmfb_transfer, half, mod_reset, channel};
-    string names[15] = '{"channel[0]", "channel[1]", "mod_reset", "half", "cmfb_transfer", "cmfb_refresh",
-                         "active[0]", "active[1]", "active[2]", "select[0]", "select[1]", "select[2]",
-                         "hold", "feedback", "sample"};
+    logic [OUTPUTS-1:0] bits = {sample, feedback, hold, select, active, cmfb_refresh, cmfb_transfer, half, mod_reset, channel};
     checked++;
-    for (int b = 0; b < 15; b++)
+    for (int b = 0; b < OUTPUTS; b++)
       if (bits[b] !== 1'b0 && bits[b] !== 1'b1) begin
         unknown_outputs++;
         if (unknown_outputs <= LISTED)
-          $display("UNKNOWN %s, %s: %s is %b", phase_name, where, names[b], bits[b]);
+          $display("UNKNOWN %s, %s: %s is %b", phase_name, where, output_name(b), bits[b]);
       end
   endtask
 

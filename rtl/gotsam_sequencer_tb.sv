@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module gotsam_sequencer_tb;
+module gotsam_sequencer_tb #(
+    parameter int CHANNELS = 3
+);
 
   // TIMING AND MODES
   localparam real PERIOD = 1e3 / 12.582912;  // ns
@@ -12,17 +14,24 @@ module gotsam_sequencer_tb;
   localparam int LISTED = 200;  // failures printed in full
   localparam int CLOCK_LIMIT = 80000;
   localparam real TOLERANCE = 1e-6;  // V
+  localparam int CONTROLS = 2 * CHANNELS + 6;  // bits of a table row
+  localparam int CHANNEL_BITS = $clog2(CHANNELS + 1);
+  localparam int NONE = 2 ** CHANNEL_BITS - 1;  // CHANNEL while no channel is on VM
 
   localparam int FAST = 0;  // 4096 Hz
   localparam int SLOW = 1;  // 1024 Hz
   localparam int TEST = 2;  // test length
 
   function automatic int sample_clocks(input int mode);
-    return mode == TEST ? 40 : mode == SLOW ? 3048 : 744;
+    if (mode == TEST) return 40;
+    if (CHANNELS == 4) return mode == SLOW ? 3040 : 736;
+    return mode == SLOW ? 3048 : 744;
   endfunction
 
   function automatic int conversion_clocks(input int mode);
-    return mode == TEST ? 32 : mode == SLOW ? 3072 : 768;
+    if (mode == TEST) return 32;
+    if (CHANNELS == 4) return mode == SLOW ? 2304 : 576;
+    return mode == SLOW ? 3072 : 768;
   endfunction
 
   function automatic int slot_clocks(input int mode);
@@ -30,7 +39,7 @@ module gotsam_sequencer_tb;
   endfunction
 
   function automatic int frame_clocks(input int mode);
-    return sample_clocks(mode) + 3 * slot_clocks(mode);
+    return sample_clocks(mode) + CHANNELS * slot_clocks(mode);
   endfunction
 
   function automatic string mode_name(input int mode, input logic frame_rate);
@@ -39,57 +48,68 @@ module gotsam_sequencer_tb;
   endfunction
 
   // DEVICES
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       rate;
-  logic       test_length;
-  wire        sample;
-  wire        feedback;
-  wire        hold;
-  wire  [2:0] select;
-  wire  [2:0] active;
-  wire        cmfb_refresh;
-  wire        cmfb_transfer;
-  wire        half;
-  wire        mod_reset;
-  wire  [1:0] channel;
-  real        source[3];
-  real        input0;
-  real        input1;
-  real        input2;
-  wire real   vm;
+  logic                    clk = 1'b0;
+  logic                    rst_n;
+  logic                    rate;
+  logic                    test_length;
+  wire                     sample;
+  wire                     feedback;
+  wire                     hold;
+  wire  [CHANNELS-1:0]     select;
+  wire  [CHANNELS-1:0]     active;
+  wire                     cmfb_refresh;
+  wire                     cmfb_transfer;
+  wire                     half;
+  wire                     mod_reset;
+  wire  [CHANNEL_BITS-1:0] channel;
+  real                     source[4];
+  real                     input0;
+  real                     input1;
+  real                     input2;
+  real                     input3;
+  wire real                vm;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  gotsam_sequencer sequencer (
+  gotsam_sequencer #(.CHANNELS(CHANNELS)) sequencer (
       .clk, .rst_n, .rate, .test_length, .sample, .feedback, .hold, .select, .active,
       .cmfb_refresh, .cmfb_transfer, .half, .mod_reset, .channel
   );
 
-  gotsam_model model (
+  gotsam_model #(.CHANNELS(CHANNELS)) model (
       .clk, .sample, .feedback, .hold, .select, .active, .half, .mod_reset,
-      .input0, .input1, .input2, .vm
+      .input0, .input1, .input2, .input3, .vm
   );
 
   // FRAME TABLES
-  logic [11:0] table_fast[3072];
-  logic [11:0] table_slow[12288];
-  logic [11:0] table_test[160];
-  string       folder;
+  // Rows hold sample, feedback, hold, each select, each active, refresh, transfer and
+  // mod_reset, from the most significant bit down.
+  logic [CONTROLS-1:0] table_fast[3072];
+  logic [CONTROLS-1:0] table_slow[12288];
+  logic [CONTROLS-1:0] table_test[40 + CHANNELS * 40];
+  string               folder;
 
-  function automatic logic [11:0] expected(input int mode, input int clock);
+  function automatic logic [CONTROLS-1:0] expected(input int mode, input int clock);
     return mode == TEST ? table_test[clock] : mode == SLOW ? table_slow[clock] : table_fast[clock];
   endfunction
 
-  function automatic logic [11:0] observed();
-    return {sample, feedback, hold, select[0], select[1], select[2], active[0], active[1], active[2],
-            cmfb_refresh, cmfb_transfer, mod_reset};
+  function automatic logic [CONTROLS-1:0] observed();
+    logic [CONTROLS-1:0] bits;
+    bits[CONTROLS-1 -: 3] = {sample, feedback, hold};
+    for (int k = 0; k < CHANNELS; k++) begin
+      bits[CONTROLS-4-k] = select[k];
+      bits[CONTROLS-4-CHANNELS-k] = active[k];
+    end
+    bits[2:0] = {cmfb_refresh, cmfb_transfer, mod_reset};
+    return bits;
   endfunction
 
   function automatic string control_name(input int bit_index);
-    string names[12] = '{"sample", "feedback", "hold", "select[0]", "select[1]", "select[2]",
-                         "active[0]", "active[1]", "active[2]", "cmfb_refresh", "cmfb_transfer", "mod_reset"};
-    return names[11 - bit_index];
+    int column = CONTROLS - 1 - bit_index;
+    if (column < 3) return column == 0 ? "sample" : column == 1 ? "feedback" : "hold";
+    if (column < 3 + CHANNELS) return $sformatf("select[%0d]", column - 3);
+    if (column < 3 + 2 * CHANNELS) return $sformatf("active[%0d]", column - 3 - CHANNELS);
+    return bit_index == 2 ? "cmfb_refresh" : bit_index == 1 ? "cmfb_transfer" : "mod_reset";
   endfunction
 
   // FAILURES
@@ -102,16 +122,18 @@ module gotsam_sequencer_tb;
 
   // SOURCES
   // Each channel moves by up to a few mV a clock, so a sample taken one clock off shows on VM.
-  real amplitude[3] = '{0.55, 0.45, 0.35};
-  real frequency[3] = '{7.1e3, 11.3e3, 16.7e3};
-  real phase[3] = '{0.0, 2.094, 4.189};
+  // The fourth source feeds input3, which the model ignores with three channels.
+  real amplitude[4] = '{0.55, 0.45, 0.35, 0.25};
+  real frequency[4] = '{7.1e3, 11.3e3, 16.7e3, 13.9e3};
+  real phase[4] = '{0.0, 2.094, 4.189, 1.047};
 
   always @(negedge clk) begin
-    for (int k = 0; k < 3; k++)
+    for (int k = 0; k < 4; k++)
       source[k] = amplitude[k] * $sin(6.283185307 * frequency[k] * $realtime * 1e-9 + phase[k]);
     input0 = source[0];
     input1 = source[1];
     input2 = source[2];
+    input3 = source[3];
   end
 
   // FRAME PREDICTION
@@ -127,7 +149,7 @@ module gotsam_sequencer_tb;
   logic frame_rate = 1'b0;
   int   total_clocks = 0;
   int   completed_in_mode[4] = '{0, 0, 0, 0};  // 4096, 1024, test at 4096, test at 1024
-  real  held[3];
+  real  held[CHANNELS];
 
   task automatic start_frame();
     clock = 0;
@@ -155,40 +177,44 @@ module gotsam_sequencer_tb;
       start_frame();
     end else clock++;
     if (running && clock == sample_clocks(mode) - 2)
-      for (int k = 0; k < 3; k++) held[k] = source[k];
+      for (int k = 0; k < CHANNELS; k++) held[k] = source[k];
   end
 
   // RESET STATE
-  // In reset the outputs equal clock 0 of every frame, with CHANNEL at 3.
+  // In reset the outputs equal clock 0 of every frame, with CHANNEL all ones.
   task automatic check_reset_state(input string where);
-    logic [11:0] now = observed();
-    for (int b = 0; b < 12; b++)
+    logic [CONTROLS-1:0] now = observed();
+    for (int b = 0; b < CONTROLS; b++)
       if (now[b] !== table_fast[0][b])
         fail($sformatf("%s, %s is %b where the reset state has %b", where, control_name(b), now[b], table_fast[0][b]));
-    if (channel !== 2'd3) fail($sformatf("%s, channel is %b where the reset state has 11", where, channel));
+    if (channel !== CHANNEL_BITS'(NONE))
+      fail($sformatf("%s, channel is %b where the reset state has %b", where, channel, CHANNEL_BITS'(NONE)));
   endtask
 
   // PER-CLOCK CHECKS
-  logic [11:0] previous;
-  logic [1:0]  previous_channel;
-  int          feedback_falls, sample_falls, feedback_fall, sample_fall;
-  int          wake[3];
-  bit          channel0_awake;
-  bit          vm_wrong[3];
+  logic                    previous_sample;
+  logic                    previous_feedback;
+  logic [CHANNELS-1:0]     previous_select;
+  logic [CHANNELS-1:0]     previous_active;
+  logic [CHANNEL_BITS-1:0] previous_channel;
+  int                      feedback_falls, sample_falls, feedback_fall, sample_fall;
+  int                      wake[CHANNELS];
+  bit                      channel0_awake;
+  bit                      vm_wrong[CHANNELS];
 
   function automatic int rule_channel(input int mode, input int clock);
-    if (clock < sample_clocks(mode)) return 3;
+    if (clock < sample_clocks(mode)) return NONE;
     return (clock - sample_clocks(mode)) / slot_clocks(mode);
   endfunction
 
   task automatic check_clock();
-    logic [11:0] now = observed();
-    logic [11:0] due = expected(mode, clock);
-    string       where = $sformatf("frame %0d (%s) clock %0d", frames, mode_name(mode, frame_rate), clock);
-    int          selected = 0;
+    logic [CONTROLS-1:0] now = observed();
+    logic [CONTROLS-1:0] due = expected(mode, clock);
+    string               where = $sformatf("frame %0d (%s) clock %0d", frames, mode_name(mode, frame_rate), clock);
+    int                  selected = 0;
 
     // Table
-    for (int b = 0; b < 12; b++)
+    for (int b = 0; b < CONTROLS; b++)
       if (now[b] !== due[b]) fail($sformatf("%s, %s is %b where the table has %b", where, control_name(b), now[b], due[b]));
     if (half !== frame_rate) fail($sformatf("%s, half is %b where the frame's RATE was %b", where, half, frame_rate));
     if (channel !== rule_channel(mode, clock))
@@ -200,14 +226,14 @@ module gotsam_sequencer_tb;
       sample_falls = 0;
       feedback_fall = -1;
       sample_fall = -1;
-      wake = '{-1, -1, -1};
+      for (int k = 0; k < CHANNELS; k++) wake[k] = -1;
       channel0_awake = 1;
     end
-    if (previous[10] === 1'b1 && feedback === 1'b0) begin
+    if (previous_feedback === 1'b1 && feedback === 1'b0) begin
       feedback_falls++;
       feedback_fall = clock;
     end
-    if (previous[11] === 1'b1 && sample === 1'b0) begin
+    if (previous_sample === 1'b1 && sample === 1'b0) begin
       sample_falls++;
       sample_fall = clock;
     end
@@ -222,20 +248,21 @@ module gotsam_sequencer_tb;
     end
 
     // Wake-up
-    for (int k = 1; k < 3; k++) if (previous[5-k] === 1'b0 && active[k] === 1'b1) wake[k] = clock;
-    if ((rule_channel(mode, clock) == 0 || rule_channel(mode, clock) == 3) && active[0] !== 1'b1) channel0_awake = 0;
-    if (channel !== previous_channel && (channel === 2'd1 || channel === 2'd2) && clock - wake[channel] != WAKE_CLOCKS)
-      fail($sformatf("%s, active[%0d] rose %0d clocks before its slot where %0d are due", where, channel,
-                     clock - wake[channel], WAKE_CLOCKS));
-    if (channel !== previous_channel && channel === 2'd1 && !channel0_awake)
+    for (int k = 1; k < CHANNELS; k++) if (previous_active[k] === 1'b0 && active[k] === 1'b1) wake[k] = clock;
+    if ((rule_channel(mode, clock) == 0 || rule_channel(mode, clock) == NONE) && active[0] !== 1'b1) channel0_awake = 0;
+    for (int k = 1; k < CHANNELS; k++)
+      if (channel !== previous_channel && channel === CHANNEL_BITS'(k) && clock - wake[k] != WAKE_CLOCKS)
+        fail($sformatf("%s, active[%0d] rose %0d clocks before its slot where %0d are due", where, k,
+                       clock - wake[k], WAKE_CLOCKS));
+    if (channel !== previous_channel && channel === CHANNEL_BITS'(1) && !channel0_awake)
       fail($sformatf("%s, active[0] dropped between the sample window and the end of slot 0", where));
 
     // Multiplexer
     // A wrong VM counts once for each selection, at its first clock.
-    for (int k = 0; k < 3; k++)
+    for (int k = 0; k < CHANNELS; k++)
       if (select[k] === 1'b1) begin
         selected++;
-        if (previous[8-k] !== 1'b1) vm_wrong[k] = 0;
+        if (previous_select[k] !== 1'b1) vm_wrong[k] = 0;
         if (!vm_wrong[k] && !(vm - held[k] <= TOLERANCE && held[k] - vm <= TOLERANCE)) begin
           vm_wrong[k] = 1;
           fail($sformatf("%s, VM is %.6f V while channel %0d, sampled at %.6f V, is selected", where, vm, k, held[k]));
@@ -247,16 +274,16 @@ module gotsam_sequencer_tb;
 
   // DECIMATOR
   // A decimator closes each result when CHANNEL changes and integrates the clocks after MOD_RESET.
-  logic [1:0] converting = 2'd3;
-  int         reset_count, conversion_count, due_clocks;
-  int         results = 0;
-  bit         closed[3];
+  int converting = NONE;
+  int reset_count, conversion_count, due_clocks;
+  int results = 0;
+  bit closed[CHANNELS];
 
   task automatic clear_decimator();
-    converting = 2'd3;
+    converting = NONE;
     reset_count = 0;
     conversion_count = 0;
-    closed = '{0, 0, 0};
+    for (int k = 0; k < CHANNELS; k++) closed[k] = 0;
   endtask
 
   task automatic close_result();
@@ -268,25 +295,29 @@ module gotsam_sequencer_tb;
       fail($sformatf("%s, the conversion of channel %0d ran %0d clocks where %0d are due", where, converting,
                      conversion_count, due_clocks));
     closed[converting] = 1;
-    if (converting == 2'd2) begin
-      if (clock != 0) fail($sformatf("%s, the conversion of channel 2 closed away from the frame's end", where));
-      if (closed[0] && closed[1]) results++;
-      else fail($sformatf("%s, the frame closed channel 2 without results for channels 0 and 1", where));
-      closed = '{0, 0, 0};
+    if (converting == CHANNELS - 1) begin
+      bit every = 1;
+      for (int k = 0; k < CHANNELS; k++) every &= closed[k];
+      if (clock != 0)
+        fail($sformatf("%s, the conversion of channel %0d closed away from the frame's end", where, converting));
+      if (every) results++;
+      else fail($sformatf("%s, the frame closed channel %0d without a result for every channel before it", where,
+                          converting));
+      for (int k = 0; k < CHANNELS; k++) closed[k] = 0;
     end
   endtask
 
   task automatic step_decimator();
-    if (channel !== converting) begin
-      if (!(converting == 2'd3 ? channel === 2'd0 : converting == 2'd2 ? channel === 2'd3 : channel === converting + 1))
+    if (channel !== CHANNEL_BITS'(converting)) begin
+      if (channel !== CHANNEL_BITS'(converting == NONE ? 0 : converting == CHANNELS - 1 ? NONE : converting + 1))
         fail($sformatf("frame %0d clock %0d, channel moved from %0d to %b", frames, clock, converting, channel));
-      if (converting != 2'd3) close_result();
-      converting = ^channel === 1'bx ? 2'd3 : channel;
+      if (converting != NONE) close_result();
+      converting = ^channel === 1'bx ? NONE : channel;
       reset_count = 0;
       conversion_count = 0;
       due_clocks = conversion_clocks(mode);
     end
-    if (converting != 2'd3) begin
+    if (converting != NONE) begin
       if (mod_reset === 1'b1) begin
         if (conversion_count > 0)
           fail($sformatf("frame %0d clock %0d, MOD_RESET rose inside the conversion of channel %0d", frames, clock, converting));
@@ -306,7 +337,10 @@ module gotsam_sequencer_tb;
       check_clock();
       step_decimator();
     end
-    previous = observed();
+    previous_sample = sample;
+    previous_feedback = feedback;
+    previous_select = select;
+    previous_active = active;
     previous_channel = channel;
   end
 
@@ -357,29 +391,29 @@ module gotsam_sequencer_tb;
     test_length = 1'b1;
     at_clock(4, 2000);
     test_length = 1'b0;
-    at_clock(4, 3048 + 1500);
+    at_clock(4, sample_clocks(SLOW) + 1500);
     rate = 1'b0;
 
     // Rate in the 4096 Hz sample window, test length in the 1024 Hz slot 2
     at_clock(5, 300);
     rate = 1'b1;
-    at_clock(6, 3048 + 2 * 3080 + 1234);
+    at_clock(6, sample_clocks(SLOW) + 2 * slot_clocks(SLOW) + 1234);
     test_length = 1'b1;
     at_clock(7, 60);
     rate = 1'b0;
     test_length = 1'b0;
 
     // Reset in slot 1 of a 4096 Hz frame, released into a 1024 Hz frame
-    at_clock(8, 744 + 776 + 300);
+    at_clock(8, sample_clocks(FAST) + slot_clocks(FAST) + 300);
     pulse_reset(1'b1, 1'b0);
-    at_clock(9, 3048 + 3080 + 100);
+    at_clock(9, sample_clocks(SLOW) + slot_clocks(SLOW) + 100);
     rate = 1'b0;
     test_length = 1'b1;
 
     // Reset in the sample window of a test frame, released into a 4096 Hz frame
     at_clock(10, 20);
     pulse_reset(1'b0, 1'b0);
-    at_clock(11, 744 + 2 * 776 + 50);
+    at_clock(11, sample_clocks(FAST) + 2 * slot_clocks(FAST) + 50);
     test_length = 1'b1;
     at_clock(12, 100);
     test_length = 1'b0;
@@ -390,7 +424,7 @@ module gotsam_sequencer_tb;
       fail($sformatf("too few whole frames ran (%0d at 4096 Hz, %0d at 1024 Hz, %0d and %0d at the test length)",
                      completed_in_mode[FAST], completed_in_mode[SLOW], completed_in_mode[2], completed_in_mode[3]));
     if (results != completed)
-      fail($sformatf("%0d whole frames ran but %0d closed all three conversions", completed, results));
+      fail($sformatf("%0d whole frames ran but %0d closed all %0d conversions", completed, results, CHANNELS));
 
     if (failures > LISTED) $display("%0d further failures are not listed", failures - LISTED);
     $display("%0d frames, %0d clocks, %0d of them whole, %0d complete result sets", frames, total_clocks, completed, results);

@@ -6,32 +6,43 @@ import numpy
 
 import waves
 
-SIGNALS = ["vmp", "vmn", "sp0", "sn0", "sp1", "sn1", "sp2", "sn2", "feedback", "phi1", "mod_reset", "channel0", "channel1"]
-CHANNELS = 3
+def signals(channels=3):
+    """Columns of the deck's output: VM, each source, and the sequencer lines, CHANNEL least significant bit first."""
+    sources = [f"{side}{channel}" for channel in range(channels) for side in ("sp", "sn")]
+    code = [f"channel{bit}" for bit in range(code_bits(channels))]
+    return ["vmp", "vmn", *sources, "feedback", "phi1", "mod_reset", *code]
 
 
-def conversion_windows(data, level):
+def code_bits(channels):
+    """Bits of CHANNEL, which is all ones while no channel is on VM: 2 for three channels, 3 for four."""
+    return channels.bit_length()
+
+
+SIGNALS = signals()
+
+
+def conversion_windows(data, level, channels=3):
     """{channel: [(start, end)]} where CHANNEL names it and MOD_RESET is low."""
     time = data["time"]
-    code = (data["channel0"] > level).astype(float) + 2 * (data["channel1"] > level)
+    code = sum((2 ** bit) * (data[f"channel{bit}"] > level).astype(float) for bit in range(code_bits(channels)))
     running = waves.high_intervals(time, -data["mod_reset"], -level)
     return {channel: waves.overlap(waves.high_intervals(time, (code == channel).astype(float), 0.5), running)
-            for channel in range(CHANNELS)}
+            for channel in range(channels)}
 
 
-def errors(data, frames, warm_up=1):
+def errors(data, frames, warm_up=1, channels=3):
     """{channel: [(time, error in V)]} over every frame after the first warm_up, of a run of the given number of frames."""
     time, level = data["time"], waves.logic_level(data["feedback"])
     instants = waves.crossings(time, data["feedback"], level, False)
     if len(instants) != frames:
         raise waves.WaveError(f"{len(instants)} sample instants (feedback falling) where {frames} frames need {frames}")
     phase_ends = waves.phase_ends(time, data["phi1"], level)
-    windows = conversion_windows(data, level)
+    windows = conversion_windows(data, level, channels)
     vm = data["vmp"] - data["vmn"]
-    found = {channel: [] for channel in range(CHANNELS)}
+    found = {channel: [] for channel in range(channels)}
     for frame, instant in enumerate(instants[warm_up:], warm_up):
         after = instants[frame + 1] if frame + 1 < len(instants) else time[-1]
-        for channel in range(CHANNELS):
+        for channel in range(channels):
             source = waves.at(time, data[f"sp{channel}"] - data[f"sn{channel}"], instant)
             ends = [end for start, stop in windows[channel] if instant < start and stop <= after
                     for end in phase_ends if start < end < stop]
@@ -49,15 +60,15 @@ def whole(text, least):
 
 
 def main(argv):
-    usage = "frame_error: usage: frame_error.py --frames N [--warm-up K] [frame.dat]"
+    usage = "frame_error: usage: frame_error.py --frames N [--warm-up K] [--channels 3|4] [frame.dat]"
     options, rest = {}, [argv[0]]
     words = iter(argv[1:])
     for word in words:
-        if word in ("--frames", "--warm-up"):
+        if word in ("--frames", "--warm-up", "--channels"):
             options[word] = next(words, None)
         else:
             rest.append(word)
-    if options.get("--frames") is None or ("--warm-up" in options and options["--warm-up"] is None):
+    if options.get("--frames") is None or any(word in options and options[word] is None for word in ("--warm-up", "--channels")):
         print(usage, file=sys.stderr)
         return 1
     try:
@@ -69,9 +80,13 @@ def main(argv):
         print(f"frame_error: --frames needs a whole number of at least 1 and --warm-up a smaller one of at least 0, "
               f"not {options['--frames']!r} and {options.get('--warm-up', '1')!r}", file=sys.stderr)
         return 1
+    if options.get("--channels", "3") not in ("3", "4"):
+        print(f"frame_error: --channels is 3 or 4, not {options['--channels']!r}", file=sys.stderr)
+        return 1
+    channels = int(options.get("--channels", "3"))
     try:
-        data = waves.read(waves.run_file("frame.dat", rest), SIGNALS)
-        found = errors(data, frames, warm_up)
+        data = waves.read(waves.run_file("frame.dat", rest), signals(channels))
+        found = errors(data, frames, warm_up, channels)
     except waves.WaveError as error:
         print(f"frame_error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Sequencer logic bench and reset test in Icarus, with the frame tables typed out by phases.py."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -40,26 +41,31 @@ def execute(command, log):
     return output
 
 
-def write_tables(folder):
+def write_tables(folder, channels):
     for mode in phases.MODES:
-        (folder / f"table_{mode}.txt").write_text(phases.table(mode))
+        (folder / f"table_{mode}.txt").write_text(phases.table(mode, channels))
 
 
-def run_bench(name, folder):
+def run_bench(name, folder, channels):
     top, sources = BENCHES[name]
     program = folder / f"{top}.vvp"
-    execute(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(program), *sources], folder / f"{top}.compile.log")
+    execute(["iverilog", "-g2012", "-Wall", "-s", top, f"-P{top}.CHANNELS={channels}", "-o", str(program), *sources],
+            folder / f"{top}.compile.log")
     output = execute(["vvp", "-n", str(program), f"+tables={folder}"], folder / f"{top}.log")
     count = figure(output, name)
     return [line for line in output.splitlines() if not re.match(rf"\s*{name}\s*=", line)], count
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+def main(argv=()):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--channels", type=int, choices=(3, 4), default=3, help="channels of the macro")
+    args = parser.parse_args(argv)
+    default = ROOT / "build" / ("logic" if args.channels == 3 else "logic_neutral")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or default).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        write_tables(folder)
-        results = {name: run_bench(name, folder) for name in BENCHES}
+        write_tables(folder, args.channels)
+        results = {name: run_bench(name, folder, args.channels) for name in BENCHES}
     except (BenchError, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
@@ -70,4 +76,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

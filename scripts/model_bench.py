@@ -1,5 +1,6 @@
 """Command bench of the real-number model: characterises the channels at the run's corner, runs the model, and checks it against fresh transistor runs."""
 
+import argparse
 import dataclasses
 import math
 import os
@@ -18,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CHANNELS = 3
 BOLTZMANN = 1.380649e-23
 HOLD_CAPACITANCE = 10e-12  # a side
-CONVERSION_CLOCKS = 768  # 4096 Hz frame
+CONVERSION_CLOCKS = 768  # 4096 Hz frame of three channels
 FRAMES = 4096
 CYCLES = 50
 
@@ -38,10 +39,13 @@ DRIFT_RECORDED = 0.032e-3  # V over a 776-clock slot at ff_hot and rate 0, run o
 
 # COMPARISON WITH THE TRANSISTORS
 AGREEMENT_LEVELS = ((0.45, -0.15, -0.54), (-0.45, 0.54, 0.15))
+NEUTRAL_AGREEMENT_LEVELS = (0.36, -0.24)  # channel 3, one a judged frame
 
 SHORT = phases.Frame(40, 32, hold_only=True, clocks=40 + 3 + HOLD_CLOCKS)
 TEST = phases.Frame(*phases.MODES["test"])
 DROOP = phases.Frame(40, 32, hold_only=True, clocks=40 + 3)
+DECKS = {3: ROOT / "benches", 4: ROOT / "benches" / "neutral"}
+CORES = {3: "gotsam.sp", 4: "gotsam_neutral.sp"}
 
 
 class BenchError(Exception):
@@ -50,18 +54,28 @@ class BenchError(Exception):
 
 # PLANS
 
-def level_set(index):
-    """Three levels, one a channel, so that five sets give every channel every level."""
-    return tuple(LEVELS[(index + 2 * channel) % len(LEVELS)] for channel in range(CHANNELS))
+def level_set(index, channels=CHANNELS):
+    """One level a channel, so that five sets give every channel every level."""
+    return tuple(LEVELS[(index + 2 * channel) % len(LEVELS)] for channel in range(channels))
+
+
+def frame_set(channels=CHANNELS):
+    """The short, test-length and droop frames of the macro."""
+    return (dataclasses.replace(SHORT, channels=channels), phases.frame_of("test", channels),
+            dataclasses.replace(DROOP, channels=channels))
 
 
 @dataclasses.dataclass
 class Plan:
     kinds: list  # warm-up, static, residue or droop, one a frame
-    levels: list  # three levels a frame
+    levels: list  # one level a channel, each frame
     timeline: phases.Timeline
     clocked: set  # (frame, clock) with the modulator clocked
     end: float = 0.0
+
+    @property
+    def channels(self):
+        return self.timeline.frames[0].channels
 
     def clock(self, frame, local):
         """(edge, high time) of one clock."""
@@ -80,31 +94,40 @@ def residue_clocks(frame):
     """{channel: the conversion clocks of its slot that the residue frame clocks, the last stopped}."""
     return {channel: list(range(frame.slot_start(channel) + phases.RESET_CLOCKS,
                                 frame.slot_start(channel) + phases.RESET_CLOCKS + RESIDUE_PHASES))
-            for channel in range(CHANNELS)}
+            for channel in range(frame.channels)}
 
 
-def characterisation_plan():
+def characterisation_plan(channels=CHANNELS):
     """A warm-up frame, five short frames read in hold for the fit, a test-length frame with the modulator
     clocked in the first clocks of each slot, and a frame that holds with the clock stopped for the droop."""
+    short, test, droop = frame_set(channels)
     kinds = ["warm-up", *["static"] * len(LEVELS), "residue", "droop"]
     sets = [len(LEVELS) - 1, *range(len(LEVELS)), len(LEVELS) - 1, 0]
-    frames = [SHORT, *[SHORT] * len(LEVELS), TEST, DROOP]
+    frames = [short, *[short] * len(LEVELS), test, droop]
     residue = kinds.index("residue")
     stops, clocked = {}, set()
-    for channel, clocks in residue_clocks(TEST).items():
+    for channel, clocks in residue_clocks(test).items():
         stops[(residue, clocks[-1])] = STOP
-        clocked |= {(residue, clock) for clock in range(TEST.slot_start(channel), clocks[-1] + 1)}
-    plan = Plan(kinds, [level_set(index) for index in sets], phases.Timeline(frames, stops), clocked)
-    hold = plan.clock(len(frames) - 1, DROOP.sample_clocks)[0] + phases.DELAY
+        clocked |= {(residue, clock) for clock in range(test.slot_start(channel), clocks[-1] + 1)}
+    plan = Plan(kinds, [level_set(index, channels) for index in sets], phases.Timeline(frames, stops), clocked)
+    hold = plan.clock(len(frames) - 1, droop.sample_clocks)[0] + phases.DELAY
     plan.end = hold + SETTLE + DROOP_TIME + DROOP_READ + 100e-9
     return plan
 
 
-def agreement_plan():
+def agreement_levels(channels=CHANNELS):
+    if channels == 3:
+        return AGREEMENT_LEVELS
+    return tuple((*levels, neutral) for levels, neutral in zip(AGREEMENT_LEVELS, NEUTRAL_AGREEMENT_LEVELS))
+
+
+def agreement_plan(channels=CHANNELS):
     """A warm-up frame and two judged test-length frames with the modulator not clocked, as the sample_error
     bench runs them."""
-    timeline = phases.Timeline([TEST, TEST, TEST])
-    return Plan(["warm-up", "static", "static"], [AGREEMENT_LEVELS[-1], *AGREEMENT_LEVELS], timeline, set(), timeline.end)
+    test = phases.frame_of("test", channels)
+    judged = agreement_levels(channels)
+    timeline = phases.Timeline([test, test, test])
+    return Plan(["warm-up", "static", "static"], [judged[-1], *judged], timeline, set(), timeline.end)
 
 
 # DECK FILES
@@ -135,7 +158,7 @@ def modulator_steps(plan):
 
 def phases_text(plan, title):
     lines = [f"* {title}", f".param run_end={plan.end:.6e}"]
-    for name in phases.CONTROLS:
+    for name in phases.controls(plan.channels):
         lines += source_lines(name, phases.pwl(plan.timeline.control(name)))
     if plan.clocked:
         one, two = modulator_steps(plan)
@@ -147,7 +170,7 @@ def phases_text(plan, title):
 def inputs_text(plan):
     """Each channel's two sources step to the frame's level at the first edge of every frame after the first."""
     lines = ["* Input levels, one a frame"]
-    for channel in range(CHANNELS):
+    for channel in range(plan.channels):
         for side, sign in (("p", 1), ("n", -1)):
             points = [(0.0, plan.levels[0][channel])]
             for frame in range(1, len(plan.levels)):
@@ -158,9 +181,10 @@ def inputs_text(plan):
     return "\n".join(lines) + "\n"
 
 
-def circuit_text(folder, header, netlist):
+def circuit_text(folder, header, netlist, channels=CHANNELS):
     """The corner and cells that signoff supplies, the top level without its own copies of the cells, and the bench blocks."""
-    top = [line for line in (ROOT / "circuit" / "gotsam.sp").read_text().split("\n") if not line.lower().startswith(".include")]
+    core = (ROOT / "circuit" / CORES[channels]).read_text()
+    top = [line for line in core.split("\n") if not line.lower().startswith(".include")]
     benches = os.path.relpath(ROOT / "benches", folder)
     return "\n".join(["* Corner, cells and top level of one run of the model bench",
                       f".include {header}", f".include {netlist}", *top,
@@ -183,7 +207,7 @@ def static_readings(data, plan):
     """[(frame, channel, source, held)] of every static read of a run."""
     time, found = data["time"], []
     for frame, kind in enumerate(plan.kinds):
-        for channel in range(CHANNELS):
+        for channel in range(plan.channels):
             if kind in ("warm-up", "static") and plan.timeline.frames[frame].hold_only:
                 stop = plan.frame_end(frame)
                 start = stop - READ
@@ -193,7 +217,7 @@ def static_readings(data, plan):
                 stop = edge + high
                 start = stop - READ
             elif kind == "droop":
-                start = plan.clock(frame, DROOP.sample_clocks)[0] + phases.DELAY + SETTLE
+                start = plan.clock(frame, plan.timeline.frames[frame].sample_clocks)[0] + phases.DELAY + SETTLE
                 stop = start + DROOP_READ
             else:
                 raise BenchError(f"frame {frame} is of an unknown kind {kind}")
@@ -206,10 +230,10 @@ def static_readings(data, plan):
 def droop_rates(data, plan):
     """{channel: (held value, rate of change in V/s)} over the droop frame's hold."""
     frame = plan.kinds.index("droop")
-    early = plan.clock(frame, DROOP.sample_clocks)[0] + phases.DELAY + SETTLE
+    early = plan.clock(frame, plan.timeline.frames[frame].sample_clocks)[0] + phases.DELAY + SETTLE
     late = early + DROOP_TIME
     found = {}
-    for channel in range(CHANNELS):
+    for channel in range(plan.channels):
         output = data[f"xdut.outp{channel}"] - data[f"xdut.outn{channel}"]
         before = mean(data["time"], output, early, early + DROOP_READ)
         after = mean(data["time"], output, late, late + DROOP_READ)
@@ -235,10 +259,10 @@ def residues(data, plan):
     return found
 
 
-def fit_errors(readings):
+def fit_errors(readings, channels=CHANNELS):
     """{channel: (offset, gain_error, curvature, cubic, rms of the fit's residue)} from (source, held) pairs."""
     found = {}
-    for channel in range(CHANNELS):
+    for channel in range(channels):
         pairs = sorted((source, held) for _, number, source, held in readings if number == channel)
         levels = numpy.array([source for source, _ in pairs])
         if len(numpy.unique(numpy.round(levels, 3))) < 5:
@@ -252,12 +276,12 @@ def fit_errors(readings):
 
 def droop_fit(rates):
     """{channel: (droop at zero input, droop per volt)}, the slope shared by the channels, which hold different levels."""
-    held = numpy.array([rates[channel][0] for channel in range(CHANNELS)])
-    rate = numpy.array([rates[channel][1] for channel in range(CHANNELS)])
+    held = numpy.array([rates[channel][0] for channel in sorted(rates)])
+    rate = numpy.array([rates[channel][1] for channel in sorted(rates)])
     if numpy.ptp(held) < 0.1:
         raise BenchError("the droop frame holds nearly the same level in every channel, so the slope can't be found")
     slope = numpy.polyfit(held, rate, 1)[0]
-    return {channel: (rate[channel] - slope * held[channel], slope) for channel in range(CHANNELS)}
+    return {channel: (rate[channel] - slope * held[channel], slope) for channel in sorted(rates)}
 
 
 def residue_fit(found):
@@ -270,7 +294,7 @@ def residue_fit(found):
     return table
 
 
-def noise_figures(log):
+def noise_figures(log, channels=CHANNELS):
     """{(configuration, channel): V rms} from the lines that the noise deck echoes."""
     found = {}
     for line in log.split("\n"):
@@ -283,7 +307,7 @@ def noise_figures(log):
             if not value > 0 or not math.isfinite(value):
                 raise BenchError(f"the noise deck printed a noise of {value}")
             found[(words[1], channel)] = value
-    missing = [(kind, channel) for kind in ("sample", "hold") for channel in range(CHANNELS) if (kind, channel) not in found]
+    missing = [(kind, channel) for kind in ("sample", "hold") for channel in range(channels) if (kind, channel) not in found]
     if missing:
         raise BenchError(f"the noise deck printed no figure for {missing}")
     return found
@@ -333,13 +357,13 @@ def hold_spectrum(path):
 
 def parameter_lines(errors, droops, table, noise):
     lines = []
-    for channel in range(CHANNELS):
+    for channel in sorted(errors):
         offset, gain, curvature, cubic, _ = errors[channel]
         lines += [f"offset {channel} {offset:.9e}", f"gain_error {channel} {gain:.9e}",
                   f"curvature {channel} {curvature:.9e}", f"cubic {channel} {cubic:.9e}",
                   f"droop {channel} {droops[channel][0]:.9e}", f"droop_slope {channel} {droops[channel][1]:.9e}"]
     static = list(lines)
-    for channel in range(CHANNELS):
+    for channel in sorted(errors):
         lines += [f"sample_noise {channel} {noise[('sample', channel)]:.9e}",
                   f"conversion_noise {channel} {noise[('conversion', channel)]:.9e}"]
         lines += [f"residue{channel} {phase} {value:.9e}" for phase, value in enumerate(table[channel])]
@@ -348,24 +372,26 @@ def parameter_lines(errors, droops, table, noise):
 
 def model_errors(path, plan):
     """{(frame, channel): the model's held value less the level}, from a run of the driver at the plan's levels."""
-    found = model_sndr.read(path, len(plan.levels))
+    found = model_sndr.read(path, len(plan.levels), plan.channels)
     return {(frame, channel): float(found[channel][frame]) - plan.levels[frame][channel]
-            for frame in range(len(plan.levels)) for channel in range(CHANNELS)}
+            for frame in range(len(plan.levels)) for channel in range(plan.channels)}
 
 
 def characterise(path, plan):
     """Static readings, error fits, droop and residue from the characterisation run's waveforms."""
-    data = waves.read(path, [f"xdut.out{side}{channel}" for side in "pn" for channel in range(CHANNELS)]
-                      + [f"s{side}{channel}" for side in "pn" for channel in range(CHANNELS)] + ["vmp", "vmn"])
+    channels = range(plan.channels)
+    data = waves.read(path, [f"xdut.out{side}{channel}" for side in "pn" for channel in channels]
+                      + [f"s{side}{channel}" for side in "pn" for channel in channels] + ["vmp", "vmn"])
     readings = static_readings(data, plan)
-    errors = fit_errors([reading for reading in readings if plan.kinds[reading[0]] == "static"])
+    errors = fit_errors([reading for reading in readings if plan.kinds[reading[0]] == "static"], plan.channels)
     return readings, errors, droop_fit(droop_rates(data, plan)), residue_fit(residues(data, plan))
 
 
 def compare(path, plan):
     """{(frame, channel): sampled-value error} of each judged frame of the comparison run."""
-    data = waves.read(path, [f"xdut.out{side}{channel}" for side in "pn" for channel in range(CHANNELS)]
-                      + [f"s{side}{channel}" for side in "pn" for channel in range(CHANNELS)])
+    channels = range(plan.channels)
+    data = waves.read(path, [f"xdut.out{side}{channel}" for side in "pn" for channel in channels]
+                      + [f"s{side}{channel}" for side in "pn" for channel in channels])
     return {(frame, channel): held - source for frame, channel, source, held in static_readings(data, plan)
             if plan.kinds[frame] == "static"}
 
@@ -389,8 +415,8 @@ class Runner:
             raise BenchError(f"{name} failed (exit {result.returncode}), see {self.folder / log}: {'; '.join(errors[:3])}")
         return text
 
-    def spice(self, name, deck):
-        (self.folder / deck).write_text((ROOT / "benches" / deck).read_text())
+    def spice(self, name, deck, origin=DECKS[CHANNELS]):
+        (self.folder / deck).write_text((origin / deck).read_text())
         return self(name, ["ngspice", "-b", deck], deck.replace(".sp", ".log"))
 
 
@@ -403,21 +429,22 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]), int(seed)
 
 
-def run(folder, temperature, seed):
+def run(folder, temperature, seed, channels=CHANNELS):
     runner = Runner(folder)
+    decks = DECKS[channels]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (folder / "model_circuit.sp").write_text(circuit_text(folder, header, netlist))
+    (folder / "model_circuit.sp").write_text(circuit_text(folder, header, netlist, channels))
 
     # characterisation
-    plan = characterisation_plan()
+    plan = characterisation_plan(channels)
     (folder / "model_levels_phases.sp").write_text(phases_text(plan, "Model characterisation phases"))
     (folder / "model_levels_inputs.sp").write_text(inputs_text(plan))
-    runner.spice("characterisation", "model_levels.sp")
+    runner.spice("characterisation", "model_levels.sp", decks)
     readings, errors, droops, table = characterise(folder / "model_levels.dat", plan)
     for frame, channel, source, held in readings:
         print(f"characterisation: frame {frame} ({plan.kinds[frame]}), channel {channel}: "
               f"{source:+.4f} V held with an error of {(held - source) * 1e3:+.4f} mV")
-    for channel in range(CHANNELS):
+    for channel in range(channels):
         offset, gain, curvature, cubic, rest = errors[channel]
         print(f"channel {channel}: offset {offset * 1e3:+.4f} mV, gain error {gain * 1e6:+.1f} ppm, "
               f"curvature {curvature * 1e6:+.1f} ppm/V, cubic {cubic * 1e6:+.1f} ppm/V2, fit residue {rest * 1e6:.2f} uV rms; "
@@ -429,21 +456,26 @@ def run(folder, temperature, seed):
           f"residue of the last characterised phase for the rest of the conversion. It leaves out the slow drift over a "
           f"full conversion, recorded outside CI at {DRIFT_RECORDED * 1e3:.3f} mV over a 776-clock slot at ff_hot and "
           f"rate 0, and any residue that is not in proportion to the held value.")
+    if channels == 4:
+        print(f"That drift was recorded on the three-channel frame. No full {phases.frame_of('4096', 4).slot_clocks}-clock slot "
+              f"of the four-channel frame was run for it.")
 
     # noise
-    noise = noise_figures(runner.spice("noise", "model_noise.sp"))
-    for channel in range(CHANNELS):
+    # A conversion of the four-channel frame is 576 clocks, so its mean removes less of the hold noise.
+    clocks = phases.frame_of("4096", channels).conversion_clocks
+    noise = noise_figures(runner.spice("noise", "model_noise.sp", decks), channels)
+    for channel in range(channels):
         frequency, density = hold_spectrum(folder / f"model_noise_hold{channel}.dat")
-        noise[("conversion", channel)] = conversion_noise(frequency, density)
+        noise[("conversion", channel)] = conversion_noise(frequency, density, clocks)
     thermal = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / HOLD_CAPACITANCE)
-    sampled = ", ".join(f"{noise['sample', channel] * 1e6:.1f}" for channel in range(CHANNELS))
-    held = ", ".join(f"{noise['hold', channel] * 1e6:.1f}" for channel in range(CHANNELS))
-    averaged = ", ".join(f"{noise['conversion', channel] * 1e6:.2f}" for channel in range(CHANNELS))
+    sampled = ", ".join(f"{noise['sample', channel] * 1e6:.1f}" for channel in range(channels))
+    held = ", ".join(f"{noise['hold', channel] * 1e6:.1f}" for channel in range(channels))
+    averaged = ", ".join(f"{noise['conversion', channel] * 1e6:.2f}" for channel in range(channels))
     print(f"The noise is an estimate, not a simulation: ngspice's devices are silent in transient, so .noise of each "
           f"channel in sample (across the hold pair, to 10 GHz) and in hold (on VM, to {frequency[-1] / 1e9:.0f} GHz), "
           f"integrated from {NOISE_FROM / 1e3:.0f} kHz at {temperature:.0f} C, sets the noise that the model draws from "
           f"fixed seeds. In sample it gives {sampled} uV rms against {thermal * 1e6:.1f} uV of kT/C for 2 x 10 pF, and in hold {held} uV rms at each "
-          f"modulator phase. The hold spectrum weighted by the mean of {CONVERSION_CLOCKS} samples, one at the end of "
+          f"modulator phase. The hold spectrum weighted by the mean of {clocks} samples, one at the end of "
           f"each modulator phase, leaves {averaged} uV rms in a conversion.")
 
     # model
@@ -451,18 +483,19 @@ def run(folder, temperature, seed):
     (folder / "model_static.txt").write_text(static)
     (folder / "model_parameters.txt").write_text(full)
     sources = [str(ROOT / "rtl" / "gotsam_sequencer.sv"), str(ROOT / "model" / "gotsam_model.sv"), str(ROOT / "model" / "gotsam_model_tb.sv")]
-    runner("model compilation", ["iverilog", "-g2012", "-o", "model_tb.vvp", *sources], "model_compile.log")
-    runner("model over 4096 frames", ["vvp", "-n", "model_tb.vvp", "+parameters=model_parameters.txt", f"+seed={seed}",
-                                      f"+frames={FRAMES}", "+output=conversions.txt"], "model_run.log")
-    conversions = model_sndr.read(folder / "conversions.txt", FRAMES)
-    figures = [model_sndr.sndr_db(conversions[channel], CYCLES) for channel in range(CHANNELS)]
+    runner("model compilation", ["iverilog", "-g2012", f"-Pgotsam_model_tb.CHANNELS={channels}", "-o", "model_tb.vvp", *sources],
+           "model_compile.log")
+    runner(f"model over {FRAMES} frames", ["vvp", "-n", "model_tb.vvp", "+parameters=model_parameters.txt", f"+seed={seed}",
+                                           f"+frames={FRAMES}", "+output=conversions.txt"], "model_run.log")
+    conversions = model_sndr.read(folder / "conversions.txt", FRAMES, channels)
+    figures = [model_sndr.sndr_db(conversions[channel], CYCLES) for channel in range(channels)]
 
     # comparison with fresh transistor runs
-    check = agreement_plan()
+    check = agreement_plan(channels)
     (folder / "model_agreement_phases.sp").write_text(phases_text(check, "Model comparison phases"))
     (folder / "model_agreement_inputs.sp").write_text(inputs_text(check))
     (folder / "model_agreement_levels.txt").write_text("".join(" ".join(f"{level}" for level in levels) + "\n" for levels in check.levels))
-    runner.spice("comparison with transistors", "model_agreement.sp")
+    runner.spice("comparison with transistors", "model_agreement.sp", decks)
     measured = compare(folder / "model_agreement.dat", check)
     runner("model at the comparison levels", ["vvp", "-n", "model_tb.vvp", "+parameters=model_static.txt", "+test_length",
                                                "+levels=model_agreement_levels.txt", "+output=model_agreement.txt"], "model_agreement_run.log")
@@ -484,10 +517,13 @@ def run(folder, temperature, seed):
         print(f"agreement_mv = {abs(predicted[key] - measured[key]) * 1e3:.5f}")
 
 
-def main():
+def main(argv=()):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--channels", type=int, choices=sorted(DECKS), default=CHANNELS, help="channels of the macro")
+    args = parser.parse_args(argv)
     try:
         folder, temperature, seed = environment()
-        run(folder, temperature, seed)
+        run(folder, temperature, seed, args.channels)
     except (BenchError, waves.WaveError, model_sndr.ConversionError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -495,4 +531,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -14,12 +14,12 @@ class ConversionError(Exception):
     """The conversions file is missing, garbled, short or not what the measurement needs."""
 
 
-def read(path, frames):
+def read(path, frames, channels=CHANNELS):
     """{channel: array of the mean VM of each conversion, in frame order}."""
     path = Path(path)
     if not path.is_file():
         raise ConversionError(f"{path} does not exist")
-    found = {channel: [] for channel in range(CHANNELS)}
+    found = {channel: [] for channel in range(channels)}
     clocks = set()
     for number, line in enumerate(path.read_text().split("\n"), 1):
         if not line.strip():
@@ -74,10 +74,11 @@ def main(argv=None):
     parser.add_argument("conversions")
     parser.add_argument("--frames", type=int, default=4096)
     parser.add_argument("--cycles", type=int, default=50)
+    parser.add_argument("--channels", type=int, choices=(3, 4), default=CHANNELS)
     args = parser.parse_args(argv)
     try:
-        found = read(args.conversions, args.frames)
-        figures = [sndr_db(found[channel], args.cycles) for channel in range(CHANNELS)]
+        found = read(args.conversions, args.frames, args.channels)
+        figures = [sndr_db(found[channel], args.cycles) for channel in range(args.channels)]
     except ConversionError as error:
         print(f"model_sndr: {error}", file=sys.stderr)
         return 1

@@ -6,12 +6,15 @@ import numpy
 
 import waves
 
-SIGNALS = ["vmp", "vmn", "phi1", "hold", "sel0", "sel1", "sel2", "mod_reset"]
-CHANNELS = 3
+def signals(channels=3):
+    return ["vmp", "vmn", "phi1", "hold", *[f"sel{channel}" for channel in range(channels)], "mod_reset"]
+
+
+SIGNALS = signals()
 BLANKING = 1.0e-6  # judged from this long after the hold begins
 
 
-def judged(data):
+def judged(data, channels=3):
     """[(channel, window, reference, [(time, error in V)])] for each channel's conversion window of the judged frame.
 
     The reference frame is the last hold with the clock stopped inside it, and the judged frame is
@@ -31,7 +34,7 @@ def judged(data):
     reference_hold, judged_hold = holds[stopped[-1]], holds[stopped[-1] - 1]
     running = waves.high_intervals(time, -data["mod_reset"], -level)
     found = []
-    for channel in range(CHANNELS):
+    for channel in range(channels):
         windows = waves.overlap(waves.high_intervals(time, data[f"sel{channel}"], level), running)
         mine = [window for window in windows if judged_hold[0] <= window[0] < judged_hold[1]]
         theirs = [window for window in windows if reference_hold[0] <= window[0] < reference_hold[1]]
@@ -50,7 +53,7 @@ def judged(data):
     return found
 
 
-def judged_in_place(data):
+def judged_in_place(data, channels=3):
     """As judged, for a run of one slot: each window with a stopped clock is judged up to the stop against it."""
     time, level = data["time"], waves.logic_level(data["phi1"])
     vm = data["vmp"] - data["vmn"]
@@ -60,7 +63,7 @@ def judged_in_place(data):
     stops = [(start, end) for start, end in phases if end - start > 3 * usual]
     running = waves.high_intervals(time, -data["mod_reset"], -level)
     found = []
-    for channel in range(CHANNELS):
+    for channel in range(channels):
         for start, stop in waves.overlap(waves.high_intervals(time, data[f"sel{channel}"], level), running):
             inside = [one for one in stops if start < one[0] and one[1] <= stop]
             began = [low for low, high in holds if low <= start < high]
@@ -79,8 +82,13 @@ def main(argv):
     in_place = "--in-place" in argv
     argv = [word for word in argv if word != "--in-place"]
     try:
-        data = waves.read(waves.run_file("settling.dat", argv), SIGNALS)
-        found = judged_in_place(data) if in_place else judged(data)
+        channels, argv = waves.channels_option(argv)
+    except waves.WaveError as error:
+        print(f"settling_error: {error}", file=sys.stderr)
+        return 1
+    try:
+        data = waves.read(waves.run_file("settling.dat", argv), signals(channels))
+        found = judged_in_place(data, channels) if in_place else judged(data, channels)
     except waves.WaveError as error:
         print(f"settling_error: {error}", file=sys.stderr)
         return 1

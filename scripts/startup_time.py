@@ -6,13 +6,12 @@ import numpy
 
 import waves
 
-CHANNELS = 3
 COMMON_MODE_TOLERANCE = 10e-3  # V from the input common mode
 BIAS_TOLERANCE = 0.02  # of the final bias current
 LEAD = 1e-9  # before each rising clock edge
 
 
-def settle_time(data):
+def settle_time(data, channels=3):
     """Seconds from the end of the ramp to the first clock after which every condition holds.
 
     The conditions are read once a clock, just before its rising edge, so that the kicks of
@@ -24,7 +23,7 @@ def settle_time(data):
     if len(instants) < 2:
         raise waves.WaveError("the clock has fewer than two rising edges")
     good = numpy.ones_like(instants, dtype=bool)
-    for channel in range(CHANNELS):
+    for channel in range(channels):
         error = waves.at(time, data[f"ocm{channel}"] - data[f"icm{channel}"], instants)
         good &= abs(error) <= COMMON_MODE_TOLERANCE
         copy, final = waves.at(time, data[f"ib{channel}"], instants), data[f"ib{channel}"][-1]
@@ -38,10 +37,18 @@ def settle_time(data):
     return max(0.0, first - ramp_end)
 
 
+def signals(channels=3):
+    return ["supply", "clk"] + [f"{name}{channel}" for name in ("icm", "ocm", "ib") for channel in range(channels)]
+
+
 def main(argv):
-    needed = ["supply", "clk"] + [f"{name}{channel}" for name in ("icm", "ocm", "ib") for channel in range(CHANNELS)]
     try:
-        found = settle_time(waves.read(waves.run_file("startup.dat", argv), needed))
+        channels, argv = waves.channels_option(argv)
+    except waves.WaveError as error:
+        print(f"startup_time: {error}", file=sys.stderr)
+        return 1
+    try:
+        found = settle_time(waves.read(waves.run_file("startup.dat", argv), signals(channels)), channels)
     except waves.WaveError as error:
         print(f"startup_time: {error}", file=sys.stderr)
         return 1

@@ -24,6 +24,17 @@ def run_file(name, argv):
     return Path(folder) / name
 
 
+def channels_option(argv):
+    """(channels, the other words) from an optional --channels 3 or 4 in argv; 3 when it is absent."""
+    if "--channels" not in argv:
+        return 3, argv
+    place = argv.index("--channels")
+    value = argv[place + 1] if place + 1 < len(argv) else None
+    if value not in ("3", "4"):
+        raise WaveError(f"--channels is 3 or 4, not {value!r}")
+    return int(value), argv[:place] + argv[place + 2:]
+
+
 def read(path, needed, scale="time"):
     """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

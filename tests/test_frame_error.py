@@ -8,37 +8,39 @@ from waveforms import VDD, logic, write
 PERIOD = 80e-9
 SAMPLE_CLOCKS, RESET_CLOCKS, CONVERSION_CLOCKS = 10, 2, 4
 SLOT = RESET_CLOCKS + CONVERSION_CLOCKS
-FRAME = SAMPLE_CLOCKS + 3 * SLOT
-SLOPES = (2e3, -3e3, 1e3)  # V/s of each differential source
+SLOPES = (2e3, -3e3, 1e3, -1.5e3)  # V/s of each differential source
 
 
-def make(path, frames=3, errors=None, drop=None, garble=False, spike=0.0):
+def make(path, frames=3, errors=None, drop=None, garble=False, spike=0.0, channels=3):
     """errors maps (frame, channel, conversion clock) to the error of VM at the end of that phase."""
     errors = errors or {}
+    idle = 2 ** frame_error.code_bits(channels) - 1
+    frame_clocks = SAMPLE_CLOCKS + channels * SLOT
+    slopes = SLOPES[:channels]
     start = 100e-9
-    time = numpy.arange(0, start + frames * FRAME * PERIOD + 200e-9, 1e-9)
-    clock = lambda frame, index: start + (frame * FRAME + index) * PERIOD
-    feedback, resets, codes = [], [], {code: [] for code in range(4)}
+    time = numpy.arange(0, start + frames * frame_clocks * PERIOD + 200e-9, 1e-9)
+    clock = lambda frame, index: start + (frame * frame_clocks + index) * PERIOD
+    feedback, resets, codes = [], [], {code: [] for code in range(idle + 1)}
     for frame in range(frames):
         feedback.append((clock(frame, 1), clock(frame, SAMPLE_CLOCKS - 2)))
         resets.append((clock(frame, 0), clock(frame, SAMPLE_CLOCKS)))
-        codes[3].append((clock(frame, 0), clock(frame, SAMPLE_CLOCKS)))
-        for channel in range(3):
+        codes[idle].append((clock(frame, 0), clock(frame, SAMPLE_CLOCKS)))
+        for channel in range(channels):
             slot = SAMPLE_CLOCKS + channel * SLOT
             resets.append((clock(frame, slot), clock(frame, slot + RESET_CLOCKS)))
             codes[channel].append((clock(frame, slot), clock(frame, slot + SLOT)))
-    phases = [(t + 2e-9, t + PERIOD / 2) for t in start + numpy.arange(frames * FRAME) * PERIOD]
+    phases = [(t + 2e-9, t + PERIOD / 2) for t in start + numpy.arange(frames * frame_clocks) * PERIOD]
     columns = {"time": time}
-    for channel, slope in enumerate(SLOPES):
+    for channel, slope in enumerate(slopes):
         columns[f"sp{channel}"] = 0.9 + 0.5 * slope * time
         columns[f"sn{channel}"] = 0.9 - 0.5 * slope * time
     vm = 0.25 * numpy.sin(time / 7e-9)  # nonsense outside the judged instants
     for frame in range(frames):
         instant = clock(frame, SAMPLE_CLOCKS - 2)
-        for channel, slope in enumerate(SLOPES):
+        for channel, slope in enumerate(slopes):
             slot = SAMPLE_CLOCKS + channel * SLOT
             for index in range(RESET_CLOCKS, SLOT):
-                low, high = phases[frame * FRAME + slot + index]
+                low, high = phases[frame * frame_clocks + slot + index]
                 error = errors.get((frame, channel, index - RESET_CLOCKS), 0.0)
                 vm[(time >= low + 10e-9) & (time <= high + 5e-9)] = slope * instant + error
                 vm[(time >= high - 0.5e-9) & (time <= high + 5e-9)] += spike
@@ -47,7 +49,8 @@ def make(path, frames=3, errors=None, drop=None, garble=False, spike=0.0):
     columns["phi1"] = logic(time, phases)
     columns["mod_reset"] = logic(time, resets)
     code = sum(channel * (logic(time, spans) > 0) for channel, spans in codes.items())
-    columns["channel0"], columns["channel1"] = VDD * (code % 2), VDD * (code // 2)
+    for bit in range(frame_error.code_bits(channels)):
+        columns[f"channel{bit}"] = VDD * ((code // 2 ** bit) % 2)
     return write(path, columns, drop, 40 if garble else None)
 
 
@@ -135,3 +138,22 @@ def test_without_warm_up_every_frame_counts_in_either_order(tmp_path, capsys, or
 def test_one_frame_needs_no_warm_up_and_a_matching_count(tmp_path, argv):
     path = make(tmp_path / "frame.dat", frames=1)
     assert frame_error.main(["x", *(str(path) if word == "FILE" else word for word in argv)]) == 1
+
+
+def test_four_channels(tmp_path, capsys):
+    path = make(tmp_path / "frame.dat", frames=2, channels=4, errors={(1, 3, 2): -0.6e-3, (1, 1, 0): 0.2e-3})
+    assert frame_error.main(["x", "--frames", "2", "--channels", "4", str(path)]) == 0
+    assert figures(capsys) == pytest.approx([0.0, 0.2, 0.0, 0.6], abs=5e-3)
+
+
+def test_four_channels_judge_every_conversion_clock(tmp_path):
+    data = waves.read(make(tmp_path / "frame.dat", channels=4), frame_error.signals(4))
+    found = frame_error.errors(data, 3, channels=4)
+    assert [len(found[channel]) for channel in range(4)] == [2 * CONVERSION_CLOCKS] * 4
+
+
+@pytest.mark.parametrize("value", ["5", "four", None])
+def test_channels_other_than_three_or_four_fail(tmp_path, value):
+    path = make(tmp_path / "frame.dat", channels=4)
+    argv = ["x", "--frames", "3", str(path), "--channels"] + ([value] if value else [])
+    assert frame_error.main(argv) == 1

@@ -28,8 +28,10 @@ def test_execute_fails_on_a_nonzero_exit(tmp_path):
         logic_bench.execute([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path / "run.log")
 
 
-def fake_execute(outputs):
+def fake_execute(outputs, commands=None):
     def execute(command, log):
+        if commands is not None:
+            commands.append(command)
         if command[0] == "iverilog":
             return ""
         output = outputs["gotsam_reset_tb" if "gotsam_reset_tb" in command[2] else "gotsam_sequencer_tb"]
@@ -48,6 +50,30 @@ def test_main_passes_both_figures_through(tmp_path, monkeypatch, capsys):
     assert "UNKNOWN power-up, clock 1: half is x" in lines
     for mode in phases.MODES:
         assert (tmp_path / f"table_{mode}.txt").read_text() == phases.table(mode)
+
+
+@pytest.mark.parametrize("channels", [3, 4])
+def test_main_builds_both_benches_for_the_channel_count(tmp_path, monkeypatch, capsys, channels):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    commands = []
+    outputs = {"gotsam_sequencer_tb": "failures = 0\n", "gotsam_reset_tb": "unknown_outputs = 0\n"}
+    monkeypatch.setattr(logic_bench, "execute", fake_execute(outputs, commands))
+    assert logic_bench.main(["--channels", str(channels)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["", "failures = 0", "", "unknown_outputs = 0"]
+    compiled = [command for command in commands if command[0] == "iverilog"]
+    assert [command[command.index("-s") + 1] for command in compiled] == ["gotsam_sequencer_tb", "gotsam_reset_tb"]
+    for command in compiled:
+        top = command[command.index("-s") + 1]
+        assert f"-P{top}.CHANNELS={channels}" in command
+    for mode in phases.MODES:
+        assert (tmp_path / f"table_{mode}.txt").read_text() == phases.table(mode, channels)
+
+
+def test_main_refuses_another_channel_count(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic_bench, "execute", fake_execute({}))
+    with pytest.raises(SystemExit):
+        logic_bench.main(["--channels", "5"])
 
 
 @pytest.mark.parametrize("outputs", [{"gotsam_sequencer_tb": BENCH_OUTPUT, "gotsam_reset_tb": "UNKNOWN clock 1\n"},

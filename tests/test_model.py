@@ -9,18 +9,31 @@ import model_sndr
 ROOT = Path(__file__).resolve().parent.parent
 AMPLITUDE = 0.6 * 10 ** (-1 / 20)
 LEVELS = [(0.1, -0.2, 0.3), (0.4, 0.5, -0.6)]
+NEUTRAL_LEVELS = [(0.1, -0.2, 0.3, -0.45), (0.4, 0.5, -0.6, 0.25)]
 CONVERSION = 768 / 12.582912e6  # s
+CLOCK = 1 / 12.582912e6  # s
+
+
+def compile_driver(folder, channels):
+    sources = [ROOT / "rtl" / "gotsam_sequencer.sv", ROOT / "model" / "gotsam_model.sv", ROOT / "model" / "gotsam_model_tb.sv"]
+    arguments = ["iverilog", "-g2012", "-o", str(folder / "model_tb.vvp"), *map(str, sources)]
+    if channels != 3:
+        arguments.insert(2, f"-Pgotsam_model_tb.CHANNELS={channels}")
+    subprocess.run(arguments, check=True, capture_output=True)
+    return folder
 
 
 @pytest.fixture(scope="module")
 def driver(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
-    sources = [ROOT / "rtl" / "gotsam_sequencer.sv", ROOT / "model" / "gotsam_model.sv", ROOT / "model" / "gotsam_model_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model_tb.vvp"), *map(str, sources)], check=True, capture_output=True)
-    return folder
+    return compile_driver(tmp_path_factory.mktemp("model"), 3)
 
 
-def run(folder, parameters=None, levels=LEVELS, frames=None, seed=None, extra=()):
+@pytest.fixture(scope="module")
+def neutral(tmp_path_factory):
+    return compile_driver(tmp_path_factory.mktemp("neutral"), 4)
+
+
+def run(folder, parameters=None, levels=LEVELS, frames=None, seed=None, extra=(), channels=3):
     arguments = ["vvp", "-n", str(folder / "model_tb.vvp"), f"+output={folder / 'conversions.txt'}", *extra]
     if levels:
         (folder / "levels.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in levels))
@@ -35,7 +48,11 @@ def run(folder, parameters=None, levels=LEVELS, frames=None, seed=None, extra=()
     result = subprocess.run(arguments, capture_output=True, text=True)
     if result.returncode:
         return None
-    return model_sndr.read(folder / "conversions.txt", frames or len(levels))
+    return model_sndr.read(folder / "conversions.txt", frames or len(levels), channels)
+
+
+def clock_counts(folder):
+    return {int(line.split()[3]) for line in (folder / "conversions.txt").read_text().split("\n") if line.strip()}
 
 
 def test_ideal_without_parameters(driver):
@@ -97,3 +114,83 @@ def test_bad_parameter_file_fails(driver, parameters):
         assert subprocess.run(arguments, capture_output=True).returncode != 0
     else:
         assert run(driver, parameters) is None
+
+
+# FOUR CHANNELS
+
+def test_explicit_three_channels_match_the_default(driver, tmp_path):
+    compile_driver(tmp_path, 3)
+    parameters = "offset 0 1e-4\nsample_noise 1 1e-3\nconversion_noise 2 1e-3\nresidue0 0 1e-3\n"
+    assert [list(values) for values in run(tmp_path, parameters, seed=3).values()] == \
+        [list(values) for values in run(driver, parameters, seed=3).values()]
+
+
+def test_neutral_ideal_without_parameters(neutral):
+    found = run(neutral, levels=NEUTRAL_LEVELS, channels=4)
+    for frame, row in enumerate(NEUTRAL_LEVELS):
+        for channel, level in enumerate(row):
+            assert found[channel][frame] == pytest.approx(level, abs=1e-12)
+    assert clock_counts(neutral) == {576}
+
+
+def test_neutral_conversions_at_the_test_length(neutral):
+    run(neutral, levels=NEUTRAL_LEVELS, channels=4, extra=("+test_length",))
+    assert clock_counts(neutral) == {32}
+
+
+def test_neutral_channel_follows_its_own_parameters(neutral):
+    parameters = "offset 3 1e-4\ngain_error 3 -2e-3\ncubic 3 -5e-3\ncurvature 2 1e-3\n"
+    found = run(neutral, parameters, levels=NEUTRAL_LEVELS, channels=4)
+    for frame, (first, _, third, fourth) in enumerate(NEUTRAL_LEVELS):
+        assert found[0][frame] == pytest.approx(first, abs=1e-12)
+        assert found[2][frame] == pytest.approx(third + 1e-3 * third ** 2, abs=1e-12)
+        assert found[3][frame] == pytest.approx(fourth * (1 - 2e-3) + 1e-4 - 5e-3 * fourth ** 3, abs=1e-12)
+
+
+@pytest.mark.parametrize("slot, extra", [(584, ()), (40, ("+test_length",))])
+def test_neutral_droop_grows_over_three_slots(neutral, slot, extra):
+    """Channel 3 converts three slots after channel 0."""
+    found = run(neutral, "droop 0 10\ndroop 3 10\n", levels=[(0.2, 0.0, 0.0, 0.2)], extra=extra, channels=4)
+    first, last = found[0][0] - 0.2, found[3][0] - 0.2
+    assert first > 0 and last > 0
+    assert last - first == pytest.approx(10 * 3 * slot * CLOCK, rel=1e-3)
+
+
+def test_neutral_residue_over_a_shorter_conversion(neutral):
+    found = run(neutral, "residue3 0 2e-3\nresidue3 1 1e-4\n", levels=[(0.0, 0.0, 0.0, 0.5)], channels=4)
+    assert found[3][0] == pytest.approx(0.5 * (1 + (2e-3 + 575 * 1e-4) / 576), abs=1e-12)
+    assert found[0][0] == 0.0
+
+
+def test_neutral_noise_is_seeded_per_channel(neutral):
+    rows = [(0.1, 0.2, 0.3, 0.4)] * 40
+    parameters = "sample_noise 3 1e-3\nconversion_noise 3 1e-3\n"
+    once = run(neutral, parameters, levels=rows, seed=5, channels=4)
+    again = run(neutral, parameters, levels=rows, seed=5, channels=4)
+    assert list(once[3]) == list(again[3])
+    assert 1e-3 < (once[3] - 0.4).std() < 2.5e-3
+    assert all((once[channel] == rows[0][channel]).all() for channel in range(3))
+
+
+def test_neutral_sine_leads_channel_0_by_a_quarter_period(neutral):
+    """The three phases still sum to zero, and channel 3 is the cosine of channel 0's angle."""
+    found = run(neutral, levels=None, frames=3, channels=4)
+    assert found[0] + found[1] + found[2] == pytest.approx([0, 0, 0], abs=1e-12)
+    cosines = [-(found[0][frame] + 2 * found[1][frame]) / math.sqrt(3) for frame in range(3)]
+    assert list(found[3]) == pytest.approx(cosines, abs=1e-12)
+    assert [math.hypot(found[0][frame], found[3][frame]) for frame in range(3)] == pytest.approx([AMPLITUDE] * 3)
+    angles = [math.atan2(found[0][frame], found[3][frame]) for frame in range(3)]
+    assert [angles[1] - angles[0], angles[2] - angles[1]] == pytest.approx([2 * math.pi * 50 / 4096] * 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("parameters", ["offset 4 1e-4\n", "residue4 0 1e-3\n"])
+def test_neutral_bad_channel_fails(neutral, parameters):
+    assert run(neutral, parameters, levels=NEUTRAL_LEVELS, channels=4) is None
+
+
+def test_three_channels_refuse_channel_3(driver):
+    assert run(driver, "residue3 0 1e-3\n") is None
+
+
+def test_levels_must_fill_four_channels(neutral):
+    assert run(neutral, levels=LEVELS, channels=4) is None

@@ -9,11 +9,13 @@ import waves
 from waveforms import write
 
 # error of channel k at input v: offset + gain v + curvature v**2 + cubic v**3
-ERRORS = {0: (0.1e-3, -250e-6, 20e-6, -40e-6), 1: (-0.2e-3, -200e-6, -10e-6, 30e-6), 2: (0.05e-3, 100e-6, 0.0, -60e-6)}
-DROOP = {0: 2e-3, 1: 2e-3, 2: 2e-3}  # V/s at zero input
+ERRORS = {0: (0.1e-3, -250e-6, 20e-6, -40e-6), 1: (-0.2e-3, -200e-6, -10e-6, 30e-6), 2: (0.05e-3, 100e-6, 0.0, -60e-6),
+          3: (-0.15e-3, -300e-6, 15e-6, 50e-6)}
+DROOP = {0: 2e-3, 1: 2e-3, 2: 2e-3, 3: 2e-3}  # V/s at zero input
 DROOP_SLOPE = -5e-3  # V/s per V
 OTHER_FRAMES = {"warm-up": 5e-3, "residue": -30e-6, "droop": 20e-6}  # extra error of frames that the fit leaves out
-RESIDUE = {0: [-5e-6, 1e-6, 0.5e-6, 0.2e-6], 1: [8e-6, -2e-6, -1e-6, 0], 2: [3e-6, 2e-6, 1e-6, 1e-6]}
+RESIDUE = {0: [-5e-6, 1e-6, 0.5e-6, 0.2e-6], 1: [8e-6, -2e-6, -1e-6, 0], 2: [3e-6, 2e-6, 1e-6, 1e-6],
+           3: [-7e-6, 3e-6, -1e-6, 0.5e-6]}
 
 
 def error(channel, level):
@@ -43,7 +45,7 @@ def synthetic(path, plan, extra=None, drop=None, garble=False, mux_error=0.0):
     if "droop" in plan.kinds:
         frame = plan.kinds.index("droop")
         droop_start = plan.clock(frame, model_bench.DROOP.sample_clocks)[0] + phases.DELAY
-    for channel in range(3):
+    for channel in range(plan.channels):
         output, source = numpy.zeros_like(time), numpy.zeros_like(time)
         for frame, levels in enumerate(plan.levels):
             inside = (time >= starts[frame]) & (time < starts[frame + 1])
@@ -233,6 +235,132 @@ def test_bench_needs_signoff(monkeypatch):
     assert model_bench.main() == 1
 
 
+
+# FOUR CHANNELS
+
+@pytest.fixture(scope="module")
+def neutral_plan():
+    return model_bench.characterisation_plan(4)
+
+
+@pytest.fixture(scope="module")
+def neutral_measured(neutral_plan, tmp_path_factory):
+    path = synthetic(tmp_path_factory.mktemp("neutral") / "model_levels.dat", neutral_plan, extra=OTHER_FRAMES)
+    return model_bench.characterise(path, neutral_plan)
+
+
+def test_neutral_plan_gives_every_channel_every_level(neutral_plan):
+    assert neutral_plan.channels == 4
+    assert all(frame.channels == 4 for frame in neutral_plan.timeline.frames)
+    used = [levels for kind, levels in zip(neutral_plan.kinds, neutral_plan.levels) if kind == "static"]
+    for channel in range(4):
+        assert sorted(levels[channel] for levels in used) == sorted(model_bench.LEVELS)
+    assert [levels[:3] for levels in neutral_plan.levels] == model_bench.characterisation_plan().levels
+    residue = neutral_plan.timeline.frames[neutral_plan.kinds.index("residue")]
+    assert residue == phases.frame_of("test", 4) and residue.length == 200
+
+
+def test_neutral_fit_droop_and_residue(neutral_measured):
+    readings, errors, droops, table = neutral_measured
+    assert sorted({channel for _, channel, _, _ in readings}) == [0, 1, 2, 3]
+    for channel in range(4):
+        assert errors[channel][:4] == pytest.approx(ERRORS[channel], abs=1e-7)
+        assert droops[channel][0] == pytest.approx(DROOP[channel], rel=1e-3)
+        assert droops[channel][1] == pytest.approx(DROOP_SLOPE, rel=1e-3)
+        assert table[channel] == pytest.approx(RESIDUE[channel], abs=1e-9)
+
+
+def test_neutral_phases_drive_the_fourth_slice(neutral_plan):
+    text = model_bench.phases_text(neutral_plan, "test")
+    assert "vsel3 sel3 0 pwl(" in text and "vactive3 active3 0 pwl(" in text
+    assert "vsel3" not in model_bench.phases_text(model_bench.characterisation_plan(), "test")
+    rises = [time for time, level in model_bench.modulator_steps(neutral_plan)[0] if level]
+    assert len(rises) == 4 * (phases.RESET_CLOCKS + model_bench.RESIDUE_PHASES)
+
+
+def test_neutral_input_lines(neutral_plan):
+    text = model_bench.inputs_text(neutral_plan)
+    names = [line.split()[0] for line in text.split("\n") if line.startswith("vs")]
+    assert names == [f"vs{side}{channel}" for channel in range(4) for side in "pn"]
+    words = [word for word in text.split("vsn3 sn3 0 pwl(")[1].split(")")[0].split() if word != "+"]
+    assert float(words[1]) == pytest.approx(0.9 - neutral_plan.levels[0][3] / 2)
+
+
+def test_neutral_comparison_levels(tmp_path):
+    check = model_bench.agreement_plan(4)
+    assert [levels[:3] for levels in check.levels] == model_bench.agreement_plan().levels
+    assert [levels[3] for levels in check.levels[1:]] == list(model_bench.NEUTRAL_AGREEMENT_LEVELS)
+    assert not set(model_bench.NEUTRAL_AGREEMENT_LEVELS) & set(model_bench.LEVELS)
+    found = model_bench.compare(synthetic(tmp_path / "model_agreement.dat", check, extra={"warm-up": 5e-3}), check)
+    assert sorted(found) == [(frame, channel) for frame in (1, 2) for channel in range(4)]
+    for (frame, channel), value in found.items():
+        assert value == pytest.approx(error(channel, check.levels[frame][channel]), abs=1e-9)
+
+
+def test_neutral_readout_of_the_model(tmp_path):
+    check = model_bench.agreement_plan(4)
+    lines = [f"{frame} {channel} {levels[channel] + 1e-4 * (channel + 1):.12e} 32"
+             for frame, levels in enumerate(check.levels) for channel in range(4)]
+    (tmp_path / "model_agreement.txt").write_text("\n".join(lines) + "\n")
+    found = model_bench.model_errors(tmp_path / "model_agreement.txt", check)
+    assert sorted(found) == [(frame, channel) for frame in range(3) for channel in range(4)]
+    assert found[(2, 3)] == pytest.approx(4e-4)
+    with pytest.raises(model_bench.model_sndr.ConversionError):
+        model_bench.model_errors(tmp_path / "model_agreement.txt", model_bench.agreement_plan())
+
+
+def test_neutral_noise_lines_need_channel_3():
+    log = "\n".join(f"noise {kind} {channel} 1e-4" for kind in ("sample", "hold") for channel in range(3))
+    assert len(model_bench.noise_figures(log)) == 6
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_figures(log, 4)
+    found = model_bench.noise_figures(log + "\nnoise sample 3 4e-5\nnoise hold 3 1.2e-4", 4)
+    assert found[("hold", 3)] == pytest.approx(1.2e-4)
+
+
+def test_neutral_parameter_file():
+    errors = {channel: (*ERRORS[channel], 0.0) for channel in range(4)}
+    droops = {channel: (DROOP[channel], DROOP_SLOPE) for channel in range(4)}
+    noise = {(kind, channel): 1e-4 for kind in ("sample", "hold", "conversion") for channel in range(4)}
+    static, full = model_bench.parameter_lines(errors, droops, RESIDUE, noise)
+    names = [line.split()[0] for line in full.strip().split("\n")]
+    assert names.count("offset") == 4 and names.count("residue3") == len(RESIDUE[3])
+    assert f"cubic 3 {50e-6:.9e}" in static
+
+
+@pytest.mark.parametrize("channels, core", [(3, "gotsam"), (4, "gotsam_neutral")])
+def test_circuit_takes_the_core_of_the_macro(tmp_path, channels, core):
+    text = model_bench.circuit_text(tmp_path, "header.spice", "cells.spice", channels)
+    assert f".subckt {core} " in text.lower()
+    assert (".subckt gotsam_neutral " in text.lower()) == (channels == 4)
+    assert [line for line in text.split("\n") if line.lower().startswith(".include")][:2] == \
+        [".include header.spice", ".include cells.spice"]
+
+
+@pytest.mark.parametrize("channels", [3, 4])
+def test_decks_write_what_the_bench_reads(channels):
+    folder = model_bench.DECKS[channels]
+    outputs = [f"xdut.out{side}{channel}" for side in "pn" for channel in range(channels)]
+    sources = [f"s{side}{channel}" for side in "pn" for channel in range(channels)]
+    for deck, needed in (("model_levels.sp", outputs + sources + ["vmp", "vmn"]), ("model_agreement.sp", outputs + sources)):
+        text = (folder / deck).read_text()
+        written = next(line for line in text.split("\n") if line.startswith("wrdata")).split()[2:]
+        assert sorted(written) == sorted(needed)
+        assert ("gotsam_neutral" in text) == (channels == 4)
+    noise = (folder / "model_noise.sp").read_text()
+    listed = " ".join(str(channel) for channel in range(channels))
+    assert noise.count(f"foreach channel {listed}\n") == 3
+    assert all(f"alterparam on{channel}=0" in noise for channel in range(channels))
+
+
+def test_bench_refuses_other_channel_counts(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main(["--channels", "4"]) == 1
+    with pytest.raises(SystemExit):
+        model_bench.main(["--channels", "5"])
+
+
 # CONVERSION NOISE
 
 FS = 12.582912e6
@@ -308,3 +436,11 @@ def test_hold_spectrum_file(tmp_path):
     write(tmp_path / "time.dat", {"time": frequency, "onoise_spectrum": density})
     with pytest.raises(waves.WaveError):
         model_bench.hold_spectrum(tmp_path / "time.dat")
+
+
+def test_four_channel_conversion_averages_over_576_clocks():
+    top = 80 * FS
+    frequency = numpy.logspace(3, numpy.log10(top), 141)
+    found = model_bench.conversion_noise(frequency, numpy.full_like(frequency, 100e-9), clocks=576)
+    assert found == pytest.approx(100e-9 * (top / 576) ** 0.5, rel=5e-3)
+    assert model_bench.conversion_weight(numpy.array([FS / 576]), clocks=576)[0] == pytest.approx(0.0, abs=1e-12)

@@ -15,7 +15,7 @@ def tone(cycles, amplitude, phase=0.0):
 
 
 def write(path, channels, frames=FRAMES, clocks=768, garble=None):
-    lines = [f"{frame} {channel} {channels[channel][frame]:.15e} {clocks}" for frame in range(frames) for channel in range(3)]
+    lines = [f"{frame} {channel} {channels[channel][frame]:.15e} {clocks}" for frame in range(frames) for channel in range(len(channels))]
     if garble is not None:
         lines[garble] = lines[garble].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -78,3 +78,23 @@ def test_bad_input_fails(tmp_path, kind):
         lines[5] = lines[5].rsplit(" ", 1)[0] + " 767"
         path.write_text("\n".join(lines))
     assert model_sndr.main([str(path)]) == 1
+
+
+def test_four_channels_each_keep_their_figure(tmp_path, capsys):
+    order = (60.0, 70.0, 65.0, 75.0)
+    channels = [tone(CYCLES, AMPLITUDE) + tone(3 * CYCLES, AMPLITUDE * 10 ** (-figure / 20)) for figure in order]
+    path = write(tmp_path / "conversions.txt", channels, clocks=576)
+    assert model_sndr.main([str(path), "--channels", "4"]) == 0
+    figures = [float(line.split("=")[1]) for line in capsys.readouterr().out.split("\n") if line.startswith("sndr_db")]
+    assert figures == pytest.approx(order, abs=1e-3)
+    assert sorted(model_sndr.read(path, FRAMES, 4)) == [0, 1, 2, 3]
+
+
+def test_channel_count_must_match_the_file(tmp_path):
+    three = [tone(CYCLES, AMPLITUDE)] * 3
+    four = [tone(CYCLES, AMPLITUDE)] * 4
+    with pytest.raises(model_sndr.ConversionError, match="channel 3"):
+        model_sndr.read(write(tmp_path / "four.txt", four), FRAMES)
+    with pytest.raises(model_sndr.ConversionError, match="channel 3 has 0 conversions"):
+        model_sndr.read(write(tmp_path / "three.txt", three), FRAMES, 4)
+    assert model_sndr.main([str(tmp_path / "three.txt"), "--channels", "4"]) == 1

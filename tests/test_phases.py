@@ -15,9 +15,10 @@ def test_sample_window_of_the_test_length():
     assert clocks_high(TEST, "hold")[0] == 40
 
 
+@pytest.mark.parametrize("channels", [3, 4])
 @pytest.mark.parametrize("mode", sorted(phases.MODES))
-def test_cmfb_ends_with_a_refresh_four_clocks_before_feedback_opens(mode):
-    frame = phases.Frame(*phases.MODES[mode])
+def test_cmfb_ends_with_a_refresh_four_clocks_before_feedback_opens(mode, channels):
+    frame = phases.frame_of(mode, channels)
     refresh, transfer = clocks_high(frame, "refresh"), clocks_high(frame, "transfer")
     window = [clock for clock in transfer if clock < frame.sample_clocks]
     assert refresh[-1] > window[-1]
@@ -122,18 +123,60 @@ def test_table_rows_of_the_test_length():
     assert rows[81] == "001010010011"
 
 
+@pytest.mark.parametrize("channels", [3, 4])
 @pytest.mark.parametrize("mode", sorted(phases.MODES))
-def test_table_follows_the_frame_levels(mode):
-    frame = phases.Frame(*phases.MODES[mode])
-    rows = phases.table(mode).splitlines()[1:]
+def test_table_follows_the_frame_levels(mode, channels):
+    frame = phases.frame_of(mode, channels)
+    rows = phases.table(mode, channels).splitlines()[1:]
     assert len(rows) == frame.length
-    for name, column in zip(phases.CONTROLS, zip(*rows)):
+    for name, column in zip(phases.controls(channels), zip(*rows)):
         assert [int(bit) for bit in column] == [int(frame.level(name, clock)) for clock in range(frame.length)]
 
 
 def test_table_command(capsys):
     phases.main(["table", "4096"])
     assert capsys.readouterr().out == phases.table("4096")
+    phases.main(["table", "test", "--channels", "4"])
+    assert capsys.readouterr().out == phases.table("test", 4)
+
+
+# FOUR-CHANNEL FRAME
+
+@pytest.mark.parametrize("mode, length, last_hold", [("4096", 3072, 2336), ("1024", 12288, 9248), ("test", 200, 160)])
+def test_four_channel_frame_keeps_its_length(mode, length, last_hold):
+    frame = phases.frame_of(mode, 4)
+    lines = phases.table(mode, 4).splitlines()
+    assert lines[0].split()[1:] == phases.controls(4)
+    assert len(lines) - 1 == frame.length == length
+    assert all(len(row) == 14 for row in lines[1:])
+    hold = clocks_high(frame, "hold")
+    assert len(hold) == last_hold and hold[-1] == length - 1
+    assert hold[0] == frame.sample_clocks == length - last_hold
+    assert clocks_high(frame, "sel3")[-1] == length - 1
+
+
+@pytest.mark.parametrize("mode", sorted(phases.NEUTRAL_MODES))
+def test_four_channel_slots_and_wake_up(mode):
+    frame = phases.frame_of(mode, 4)
+    window, slot = frame.sample_clocks, frame.slot_clocks
+    for channel in range(4):
+        start = window + channel * slot
+        assert clocks_high(frame, f"sel{channel}") == list(range(start + 1, start + slot))
+        wake = start - (phases.WAKE_CLOCKS if channel else slot)
+        awake = list(range(window)) + list(range(max(wake, window), start + slot))
+        assert clocks_high(frame, f"active{channel}") == awake
+    resets = clocks_high(frame, "mod_reset")
+    assert resets == list(range(window + 8)) + [clock for k in (1, 2, 3) for clock in range(window + k * slot, window + k * slot + 8)]
+
+
+def test_four_channel_test_length_rows():
+    frame = phases.frame_of("test", 4)
+    assert clocks_high(frame, "active3") == list(range(0, 40)) + list(range(144, 200))
+    rows = phases.table("test", 4).splitlines()[1:]
+    assert rows[0] == "00000001111001"
+    assert rows[143] == "00100100010010"
+    assert rows[144] == "00100100011010"
+    assert rows[161] == "00100010001011"
 
 
 @pytest.mark.parametrize("argv", [["table"], ["table", "2048"], ["droop", "test"]])

@@ -7,10 +7,10 @@ from waveforms import logic, write
 PERIOD = 80e-9
 RESET_CLOCKS, CONVERSION_CLOCKS = 2, 20
 STOP = 2e-6
-REFERENCES = (0.6, -0.6, 0.3)
+REFERENCES = (0.6, -0.6, 0.3, -0.3)
 
 
-def make(path, errors=None, stops=(True, True, True), drop=None, reference_errors=None, judged_stop=False):
+def make(path, errors=None, stops=(True, True, True, True), drop=None, reference_errors=None, judged_stop=False, channels=3):
     """A judged frame with its clock running, then a reference frame with the clock stopped at each slot end.
 
     errors maps (channel, conversion clock) to the error of VM at the end of that phase of the judged
@@ -20,7 +20,7 @@ def make(path, errors=None, stops=(True, True, True), drop=None, reference_error
     for frame in range(2):
         holds.append([now, None])
         frame_slots = []
-        for channel in range(3):
+        for channel in range(channels):
             slot = []
             for index in range(RESET_CLOCKS + CONVERSION_CLOCKS):
                 last = index == RESET_CLOCKS + CONVERSION_CLOCKS - 1
@@ -46,7 +46,7 @@ def make(path, errors=None, stops=(True, True, True), drop=None, reference_error
     columns = {"time": time, "vmp": 0.9 + vm / 2, "vmn": 0.9 - vm / 2, "phi1": logic(time, phases),
                "hold": logic(time, [tuple(hold) for hold in holds]),
                "mod_reset": logic(time, [(slot[0][0], slot[RESET_CLOCKS][0]) for slot in every])}
-    for channel in range(3):
+    for channel in range(channels):
         columns[f"sel{channel}"] = logic(time, [(frame_slots[channel][1][0], frame_slots[channel][-1][1] + PERIOD / 2)
                                                 for frame_slots in slots])
     if drop:
@@ -156,3 +156,20 @@ def test_in_place_prints_the_drift_from_first_to_last_phase(tmp_path, capsys):
 def test_in_place_without_a_stop_fails(tmp_path):
     path = make_slot(tmp_path / "settling.dat", stopped=False)
     assert settling_error.main(["x", "--in-place", str(path)]) == 1
+
+
+def test_four_channels(tmp_path, capsys):
+    path = make(tmp_path / "settling.dat", errors={(3, 14): -0.18e-3, (0, 15): 0.07e-3}, channels=4)
+    assert settling_error.main(["x", "--channels", "4", str(path)]) == 0
+    assert figures(capsys) == pytest.approx([0.07, 0.0, 0.0, 0.18], abs=1e-3)
+
+
+def test_four_channel_run_needs_its_fourth_select(tmp_path):
+    path = make(tmp_path / "settling.dat", channels=4, drop="sel3")
+    assert settling_error.main(["x", "--channels", "4", str(path)]) == 1
+
+
+@pytest.mark.parametrize("argv", [["--channels"], ["--channels", "2"]])
+def test_channels_other_than_three_or_four_fail(tmp_path, argv):
+    path = make(tmp_path / "settling.dat")
+    assert settling_error.main(["x", str(path), *argv]) == 1

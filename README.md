@@ -1,9 +1,11 @@
 # Gotsam
 
-Gotsam is a three-channel simultaneous sample-and-hold with an output multiplexer on SKY130. It
-is the analog front end that lets one incremental delta-sigma modulator convert the R, S and T
-phase voltages of a polyphase energy-metering chip. All three channels are sampled on the same
-clock edge, held, and presented one after another on VM, each for one conversion.
+Gotsam is a simultaneous sample-and-hold with an output multiplexer on SKY130. It is the analog
+front end that lets one incremental delta-sigma modulator convert the R, S and T phase voltages
+of a polyphase energy-metering chip. All channels are sampled on the same clock edge, held, and
+presented one after another on VM, each for one conversion. There are two macros, built from
+the same cells: gotsam, with three channels, and gotsam_neutral, which adds a fourth channel for
+the neutral current in a fourth slot of the same frame.
 
 Each channel is a fully differential flip-around sample-and-hold. In the sample window the OTA is
 in unity feedback through S3, so its offset sits on the hold capacitors together with the input.
@@ -12,27 +14,30 @@ on the OTA inputs (X) is frozen there, so S1's charge injection does not enter t
 S2 flips the capacitors around the OTA and the output equals the sampled input with the offset
 cancelled (correlated double sampling).
 
-Each OTA runs at full bias in the sample window and in its own conversion slot, and at about a
-third of it otherwise. Channels 1 and 2 wake 16 clocks before their slots. The mux inputs are
+Each OTA runs at full bias in the sample window and in its own conversion slot, and at a hold
+bias otherwise (a third of full bias in gotsam, a fifth in gotsam_neutral). Every channel but
+channel 0 wakes 16 clocks before its slot. The mux inputs are
 T-switches whose middle nodes are clamped to VMID while open, so an idle channel cannot leak
 into VM. One channel is drawn in Magic (doc/channel_layout.png) and every channel of the core
 is simulated from its extraction. The sequencer is SystemVerilog, checked by its own logic bench
 and reset test, and routed by the stock OpenROAD flow (doc/sequencer_layout.png). A real-number
 model of the channels, with parameters from transistor runs at each corner, gives the SNDR.
 
-The datasheet is doc/datasheet.rst. It covers both modes and the test length, the pins, the
-frame timing as the decimator sees it, the electrical table and the main curves.
+The datasheet is doc/datasheet.rst. It covers both macros, both modes and the test length, the
+pins, the frame timing as the decimator sees it, the electrical tables, the main curves and how
+to choose between the macros.
 
 ```
                  SAMPLE FEEDBACK HOLD REFRESH TRANSFER
                    |      |       |       |       |
- INP0/INN0 --> [ channel 0: S1 - 2 x 10 pF - OTA + CMFB - S2/S3 ] --OUT0--+
- INP1/INN1 --> [ channel 1                                      ] --OUT1--+--[ mux ]--> VMP/VMN
- INP2/INN2 --> [ channel 2                                      ] --OUT2--+     |      (modulator,
-                   ^ IB0..2, VMID                                           SEL0..2    1 pF a side)
- IREF -------> [ bias: cascoded mirror, hold-bias and half-bias switches, VMID ]
-                   ^ ACTIVE0..2, HALF
- CLK, RST_N, RATE, TEST_LENGTH --> [ sequencer (SystemVerilog) ] --> MOD_RESET, CHANNEL[1:0]
+ INP0/INN0 --> [ channel 0: S1 - 2 x 10 pF - OTA + CMFB - S2/S3 ] --OUT0--[ mux input 0 ]--+
+ INP1/INN1 --> [ channel 1                                      ] --OUT1--[ mux input 1 ]--+--> VMP/VMN
+ INP2/INN2 --> [ channel 2                                      ] --OUT2--[ mux input 2 ]--+   (modulator,
+ INP3/INN3 --> [ channel 3, gotsam_neutral only                 ] --OUT3--[ mux input 3 ]--+   1 pF a side)
+                   ^ IB0..3, VMID                                          ^ SEL0..3
+ IREF -------> [ bias: reference, cascode bias, half-bias switch, VMID ] + [ bias output ] a channel
+                                                                             ^ ACTIVE0..3, HALF
+ CLK, RST_N, RATE, TEST_LENGTH --> [ sequencer (SystemVerilog) ] --> MOD_RESET, CHANNEL[1:0] or [2:0]
 ```
 
 ## Ports
@@ -49,6 +54,10 @@ frame timing as the decimator sees it, the electrical table and the main curves.
 | TEST_LENGTH | input | 1 shortens each conversion to 32 clocks |
 | MOD_RESET | output | 8-clock modulator reset before each conversion |
 | CHANNEL[1:0] | output | channel on VM; 3 while none is; a conversion ends when it changes |
+
+gotsam_neutral adds INP3 and INN3 for the neutral current and widens CHANNEL to CHANNEL[2:0],
+which is 7 while no channel is on VM. Its conversions are 576 clocks at 4096 Hz and 2304 at
+1024 Hz, three quarters of those of gotsam, which the decimator must know.
 
 ## Results
 
@@ -146,14 +155,16 @@ make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make model` runs the model bench at typical and draws the spectrum of channel 0,
-`make logic` runs the sequencer's logic bench and reset test in Icarus, `make flow` takes the
-sequencer through the stock OpenROAD flow on sky130hd and renders doc/sequencer_layout.png, and
+`make logic` runs the sequencer's logic bench and reset test in Icarus for three and for four
+channels, `make flow` takes both sequencers through the stock OpenROAD flow on sky130hd and
+renders doc/sequencer_layout.png, and
 `make datasheet` draws the datasheet's curves from the runs of `make test`.
 `make layout` also renders doc/channel_layout.png. `make ron` records the switch on-resistance
 at ss_cold and tt, `make phases` types out the PWL phase sources of the block benches from
 `scripts/phases.py`, `make crossings` runs each block's shortest bench at the crossings of the
 ranges (the note *Crossings of the ranges*), and `make slots` runs one full slot of each frame
-at ff_hot (about 80 minutes). None of these runs in CI.
+at ff_hot (about 80 minutes). `make neutral` runs every row of signoff/gotsam.toml on
+gotsam_neutral (benches/neutral/sweep.toml). None of these runs in CI.
 
 ## Layout of the project
 
@@ -164,8 +175,8 @@ at ff_hot (about 80 minutes). None of these runs in CI.
 | model/ | real-number SystemVerilog model of the channels and the mux, and its driver |
 | flow/ | OpenROAD flow configuration of the sequencer and the script that runs it |
 | layout/ | Magic Tcl scripts of the drawn channel, one a block and the top assembly |
-| benches/ | one ngspice deck a row, the modulator load, the bench sources and generated phases |
+| benches/ | one ngspice deck a row, the modulator load, the bench sources and generated phases; benches/neutral/ holds the decks of gotsam_neutral |
 | scripts/ | Python measurements that the decks' post steps run, and the phase generator |
-| signoff/ | configuration, the locked limits, the pending list |
+| signoff/ | configurations of both macros and of the drawn channel, the locked limits, the pending list |
 | tests/ | pytest for the scripts, with cases in tests/cases and planted faults in tests/faults |
 | doc/ | datasheet, design review, design notes and records |
