@@ -37,7 +37,7 @@ its sequencer drives SEL3, ACTIVE3 and a three-bit CHANNEL.
 The sequencer is synthesisable SystemVerilog (rtl/gotsam_sequencer.sv, with CHANNELS = 3 or 4)
 and drives the switch drivers of the analog core. Each OTA runs at full bias in the sample
 window and in its own conversion slot, and at a lower hold bias otherwise: a third of full bias
-in gotsam, a fifth in gotsam_neutral. Every channel but channel 0 returns to full bias 16 clocks
+in gotsam, a quarter in gotsam_neutral. Every channel but channel 0 returns to full bias 16 clocks
 before its slot, so its OTA has settled by the first conversion clock.
 
 Pins
@@ -404,6 +404,24 @@ transient. The model bench integrates .noise of each channel in sample and in ho
 corner's temperature, adds it to the model as Gaussian draws from fixed seeds, and prints how it
 did so. kT/C of the 2 x 10 pF pair is about 29 uV rms at 27 C, and the OTA's noise sampled on the
 hold pair raises the sampled noise to about 42 uV rms.
+
+Choosing a macro
+----------------
+
+gotsam serves a meter that measures the three phase voltages, or any three signals sampled
+together. gotsam_neutral serves a meter that also measures the neutral current, sampled on the
+same edge as the phases so that the four values belong to one instant.
+
+- The frame rate is the same, so each conversion of gotsam_neutral is three quarters as long.
+  At the same modulator and decimator, a conversion of 576 clocks instead of 768 gives the
+  decimator fewer samples, which the resolution budget of the meter must allow.
+- gotsam_neutral holds a waiting channel at a quarter of full bias instead of a third, to stay
+  within 1.5 mW with four channels, and its held values droop more at 105 C as a result, still
+  well within the limits.
+- gotsam_neutral is one channel, one mux input and one bias output larger, about a third more
+  area, and its CHANNEL output has three bits.
+- Both take the same supply, reference, clock, reset and mode pins, and both sequencers come
+  from rtl/gotsam_sequencer.sv (CHANNELS = 3 or 4).
 
 Main curves
 -----------

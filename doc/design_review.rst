@@ -328,9 +328,9 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
      - medium
      - The variant's power row is 1.5 mW at tt, with a planted fault that holds active[3] high.
        Built from the three-channel slices, the variant took 1.561 mW, so its own bias output
-       slice holds at a fifth of full bias (1.415 mW); a quarter gave 1.506 mW and a sixth let
-       the held value leak 0.51 mV over the 1024 Hz hold at ff_hot (the note *Power of the
-       four-channel macro*).
+       slice holds at a quarter of full bias, built from the reference's 2 um unit (1.437 mW;
+       the note *Power of the four-channel macro*, with the attempts at a quarter, a fifth and a
+       sixth that came before).
      - Row ``power`` of signoff/gotsam_neutral.toml and its fault ``active3_held_high``; the note
        *Sign-off runs*, section *Four-channel macro*.
    * - D33

@@ -10,7 +10,8 @@ Gotsam neutral droop of the held channels with the clock stopped, at hold bias b
 .param wait={186u + 554u*rate}
 .param early={hold_start_1 + 1u}
 .param late={hold_start_1 + 1u + wait}
-.param wake={16*1/12.582912e6}
+* channel 3 waits three slots less its 16-clock wake-up, 1736 clocks or 6920 at rate 1
+.param wake={hold_start_1 + (3*(584 + 1728*rate) - 16)/12.582912e6}
 
 * SUPPLY, REFERENCE AND RATE
 vvdd vdd 0 {vdd}
@@ -38,12 +39,12 @@ rsp3 sp3 inp3 1k
 rsn3 sn3 inn3 1k
 
 * BIAS IN THE HOLD
-* A waiting channel of this macro runs at a fifth of full bias. Its output common mode then
+* A waiting channel of this macro runs at a quarter of full bias. Its output common mode then
 * falls and takes the hold pair's top plates away from VMID, so the x half of S3 leaks more than
-* at full bias. Each channel therefore goes to hold bias after the early reading and wakes 16
-* clocks before the late one, as channel 3 does in the frame, so both readings are taken at full
-* bias and their difference is the charge lost.
-vholdbias holdbias 0 pwl(0 1 {early + 0.4u} 1 {early + 0.4u + 0.2n} 0 {late - wake} 0 {late - wake + 0.2n} 1)
+* at full bias. Each channel therefore follows channel 3 through the frame: full bias for the
+* early reading, hold bias until 16 clocks before slot 3, and full bias through the slot to the
+* late reading.
+vholdbias holdbias 0 pwl(0 1 {early + 0.4u} 1 {early + 0.4u + 0.2n} 0 {wake} 0 {wake + 0.2n} 1)
 bactive0 waiting0 0 v={v(active0)*v(holdbias)}
 bactive1 waiting1 0 v={v(active1)*v(holdbias)}
 bactive2 waiting2 0 v={v(active2)*v(holdbias)}

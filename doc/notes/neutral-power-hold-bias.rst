@@ -14,62 +14,70 @@ Cause
 
 Each OTA is at full bias for the sample window, its wake-up and its own slot. With four slots
 in the same 3072-clock frame that is (736 + 16 + 584) / 3072 = 43.5 % of the frame, against
-50 % in the three-channel frame, but four OTAs instead of three, and the fourth channel also
-carries its own share of the hold current for the rest of the frame.
+50 % in the three-channel frame, but there are four OTAs instead of three, and the fourth
+carries its own hold current for the rest of the frame.
 
 Attempts
 --------
 
 The hold bias of the four-channel macro was lowered in its own output slice
 (circuit/gotsam_neutral_bias_output.sp); full bias, the reference and the three-channel slice
-stayed as they were. Each step was judged by the power bench at tt and by the droop bench of
-the macro, in which every channel waits at hold bias between two readings taken at full bias,
-as channel 3 does in the frame, at ff_hot and 105 C.
+stayed as they were. Each step was judged by the power bench at tt and by the macro's droop
+bench at ff_hot and 105 C, in which each channel waits at hold bias between two readings taken
+at full bias. All runs are ``signoff sim`` runs of 2026-12-25 on the extracted channels.
 
 .. list-table::
    :header-rows: 1
 
-   * - Hold bias
+   * - Hold bias, units
      - Power at tt
-     - Droop over 186 us
-     - Droop over 740 us
-   * - a third (the three-channel slice)
+     - Droop over 186 us / 740 us, nominal
+     - Over 8 mismatch samples
+   * - a third, the three-channel slice
      - 1.561 mW
-     - 0.0072 mV (three-channel macro)
-     - 0.0187 mV (three-channel macro)
-   * - a quarter
+     - 0.0072 / 0.0187 mV (three-channel macro)
+     - not run
+   * - a quarter, 3 um units
      - 1.506 mW
-     - 0.027 mV
-     - 0.089 mV
-   * - a sixth
+     - 0.027 / 0.089 mV
+     - not run
+   * - a sixth, 2 um units
      - 1.346 mW
-     - 0.163 mV
-     - 0.507 mV
-   * - a fifth
+     - 0.163 / 0.507 mV
+     - not run
+   * - a fifth, 2.4 um units
      - 1.415 mW
-     - 0.077 mV
-     - 0.238 mV
+     - 0.077 / 0.238 mV
+     - 0.530 / 1.392 mV
+   * - a quarter, 2 um units, a half unit as two in series
+     - 1.437 mW
+     - see the result below
+     - see the result below
 
-The power fell faster than the hold current alone would explain, and the droop rose steeply. At
-a sixth a waiting channel's output common mode fell from 0.90 to 0.72 V at ff_hot (0.77 V at
-ss_cold). The floating top plates of the hold pair follow the output common mode, so the x half
-of S3, whose middle node is clamped to VMID, then sees about 0.18 V instead of millivolts and
-leaks. At full bias, where the droop rows of the three-channel macro are judged, the same
-channels drooped by 0.0014 mV and 0.0045 mV.
+Up to the fifth, each channel waited at hold bias from the early reading to 16 clocks before
+the late one, 184 us or 739 us. The droop rose steeply as the hold bias fell. At a sixth a
+waiting channel's output common mode fell from 0.90 to 0.72 V at ff_hot. The floating top
+plates of the hold pair follow the output common mode, so the x half of S3, whose middle node
+is clamped to VMID, then sees about 0.15 V instead of millivolts and leaks, and VMID itself fell
+by 54 mV with the leakage that the clamps return. A fresh review found that at a fifth the
+mismatch samples missed both droop limits, and that units of 3 um and 2.4 um did not scale from
+the reference's 2 um units by width: the 2.4 um slice gave a full bias 0.9 to 3.2 % above the
+three-channel slice's by .op, which also raised the power figures of those rows.
 
 Fix
 ---
 
-The four-channel macro holds at a fifth of full bias: one unit of 2.4 um always feeds IB and
-four more are steered, each 1.2 of the reference's 2 um units at the same length, so full bias
-is unchanged. Its droop bench keeps the bias sequence of the frame, so the droop rows of
-signoff/gotsam_neutral.toml judge the leakage at hold bias. Settling after the larger wake-up
-step was judged again, at a sixth first: 0.121 mV at ss_cold and rate 1 and 0.108 mV at ff_hot
-and rate 1, against 0.2 mV.
+The four-channel macro holds at a quarter of full bias, made from the reference's own 2 um
+unit: one unit and a half always feed IB, four units and a half are steered, and a half unit is
+two units in series. By .op its full bias is 1.0 to 1.5 % below the three-channel slice's and
+its hold bias 0.246 to 0.248 of full. The droop bench now follows channel 3 through the frame:
+hold bias from the early reading until 16 clocks before slot 3 (1736 clocks, or 6920 at rate 1)
+and full bias through the slot to the late reading. Settling after the larger wake-up step was
+judged again: 0.124 mV at ss_cold and 0.111 mV at ff_hot, both at rate 1, against 0.2 mV.
 
 Result
 ------
 
-The figures of the macro as built are those of the CI run recorded in the note *Sign-off runs*,
-section *Four-channel macro*, and of ``make neutral`` in the note *Four-channel macro against
-every three-channel row*.
+The figures of the macro as built are those of the CI run in the note *Sign-off runs*, section
+*Four-channel macro*, and of ``make neutral`` in the same note, section *Four-channel macro
+against every three-channel row*.

@@ -15,7 +15,7 @@ S2 flips the capacitors around the OTA and the output equals the sampled input w
 cancelled (correlated double sampling).
 
 Each OTA runs at full bias in the sample window and in its own conversion slot, and at a hold
-bias otherwise (a third of full bias in gotsam, a fifth in gotsam_neutral). Every channel but
+bias otherwise (a third of full bias in gotsam, a quarter in gotsam_neutral). Every channel but
 channel 0 wakes 16 clocks before its slot. The mux inputs are
 T-switches whose middle nodes are clamped to VMID while open, so an idle channel cannot leak
 into VM. One channel is drawn in Magic (doc/channel_layout.png) and every channel of the core
