@@ -239,8 +239,9 @@ feedback edge.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``.ci/run`` in a fresh clone at commit 980eaf8, which runs
-``signoff run`` on signoff/gotsam.toml and signoff/channel.toml. Each is the worst over the
+Every figure below comes from one ``.ci/run`` in a fresh clone at commit 7dfa312, which runs
+``signoff run`` on signoff/gotsam.toml, signoff/gotsam_neutral.toml and signoff/channel.toml.
+The first table is gotsam, the second gotsam_neutral. Each is the worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
 105 C, passives low) and over both rates, unless the condition says otherwise. In the column
 "Netlist", *extracted* means the three channels simulated from Magic's extraction of the drawn
@@ -389,7 +390,7 @@ corner.
 The stability bench breaks each loop inside the channel, so it runs on the schematic blocks.
 The droop rows of the table run at 105 C at each process corner. The project adds droop rows
 over mismatch and at ff_hot with a 1.62 V supply, whose worst figures are 0.018 mV (185 us)
-and 0.025 mV (740 us) over 8 seeds a corner, and 0.074 mV and 0.245 mV at 1.62 V. The sampled
+and 0.025 mV (740 us) over 8 seeds a corner, and 0.074 mV and 0.226 mV at 1.62 V. The sampled
 value of the drawn channel alone (signoff/channel.toml, bench ``channel_sample_error``) is
 0.269 mV at ff_hot and rate 1, and the ring ratio of a small step in hold on the drawn channel
 alone (bench ``channel_step``) is 7.77 % at ss_cold and rate 0, against the 8.7 % of a
@@ -405,6 +406,87 @@ corner's temperature, adds it to the model as Gaussian draws from fixed seeds, a
 did so. kT/C of the 2 x 10 pF pair is about 29 uV rms at 27 C, and the OTA's noise sampled on the
 hold pair raises the sampled noise to about 42 uV rms.
 
+gotsam_neutral
+~~~~~~~~~~~~~~
+
+The rows of gotsam_neutral run at the corner named beside each, the worst for three channels;
+``make neutral`` runs every row of gotsam on it and is recorded in the note *Sign-off runs*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 10 10 14 14
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Worst
+     - Corner
+     - Netlist, bench
+   * - Whole frame, VM against the input at the sample instant
+     - full scale, rate 0
+     - 1.0 mV
+     - 0.146 mV
+     - tt
+     - extracted, frame
+   * - Whole frame, VM against the input at the sample instant
+     - full scale, rate 1, every corner
+     - 1.0 mV
+     - 0.379 mV
+     - ff_hot
+     - extracted, frame
+   * - Power, 4096 Hz frame
+     - analog core, sequencer not included
+     - 1.5 mW
+     - 1.437 mW
+     - tt
+     - extracted, power
+   * - Droop over 186 us, 4096 Hz
+     - 105 C, channel 3's bias sequence, 8 fixed seeds
+     - 0.3 mV
+     - 0.247 mV
+     - ff_hot, sample 6
+     - extracted, droop
+   * - Droop over 740 us, 1024 Hz
+     - 105 C, channel 3's bias sequence
+     - 1.2 mV
+     - 0.064 mV
+     - ff_hot
+     - extracted, droop
+   * - Hold settling with four mux inputs
+     - every modulator phase from 1.0 us into the hold, rate 1
+     - 0.2 mV
+     - 0.124 mV
+     - ss_cold
+     - extracted, settling
+   * - Sampling skew across four channels (stretch)
+     - no mismatch samples
+     - 1 ns
+     - 0.252 ns
+     - ss_cold
+     - extracted, skew
+   * - Model SNDR, each channel
+     - 50 Hz at -1 dBFS, 4096 four-channel frames
+     - 74 dB min
+     - 76.9 dB
+     - ff_hot
+     - model, model
+   * - Model against transistors
+     - sampled-value error at unused levels
+     - 0.2 mV
+     - 0.0127 mV
+     - ff_hot
+     - model and extracted, model
+   * - Routed four-channel sequencer, setup and hold slack
+     - 5 % derate
+     - 0 ns min
+     - 7.586 and 0.106 ns
+     - slow and fast Liberty
+     - routed layout, flow
+
+The routed four-channel sequencer draws 33.1 uW at the slow Liberty corner and 49.5 uW at the
+fast one by the stock flow's power report, an estimate outside the power row, since the
+sequencer runs in d_cosim on its own supply in the benches.
+
 Choosing a macro
 ----------------
 
@@ -416,8 +498,9 @@ same edge as the phases so that the four values belong to one instant.
   At the same modulator and decimator, a conversion of 576 clocks instead of 768 gives the
   decimator fewer samples, which the resolution budget of the meter must allow.
 - gotsam_neutral holds a waiting channel at a quarter of full bias instead of a third, to stay
-  within 1.5 mW with four channels, and its held values droop more at 105 C as a result, still
-  well within the limits.
+  within 1.5 mW with four channels. Its held values droop more at 105 C as a result: 0.247 mV
+  over 186 us at ff_hot in the worst of 8 mismatch samples, against 0.3 mV, where gotsam loses
+  0.018 mV.
 - gotsam_neutral is one channel, one mux input and one bias output larger, about a third more
   area, and its CHANNEL output has three bits.
 - Both take the same supply, reference, clock, reset and mode pins, and both sequencers come

@@ -8,7 +8,8 @@ revision after that circuit added D11 to D15. D16 came from the settling runs of
 and a fresh review of the changes that followed it (the mux T-switches, the wake-up and the new
 benches) added D17 to D21. The reset test of the logic added D22, and a fresh review of the
 model, the logic and the flow added D23 to D28. The findings on the landed design and on the
-plan's revision for the neutral channel and a lighter sign-off were added as D29 to D34. Each
+plan's revision for the neutral channel and a lighter sign-off were added as D29 to D34, and a
+fresh review of the four-channel macro's sequencing and power added D35 to D39. Each
 case below failed on the plan as first written. The table gives the fix that the design carries and the bench or run that shows it closed. Where that run has not
 been made yet, the table says so and the item stands in ``signoff/pending``.
 
@@ -355,3 +356,53 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
        in hold*).
      - ``tests/test_ring_ratio.py`` (damping 0.614 gives 8.7 %, overdamped and noise-only give 0,
        each with the sign swapped); row ``channel_ring``.
+   * - D35
+     - At a fifth of full bias in hold, a waiting channel of the four-channel macro lost its held
+       value over 8 mismatch samples at ff_hot: 0.530 mV over 186 us and 1.392 mV over 740 us,
+       against 0.3 and 1.2 mV, with each channel at hold bias for the whole hold. Its output
+       common mode fell from 0.900 to 0.749 V, x followed to 0.757 V, VMID fell by 54 mV, and the
+       x half of S3 leaked. The variant's droop rows ran without mismatch and could not see it.
+     - high
+     - A quarter of full bias in hold. The droop bench follows channel 3 through the frame (hold
+       bias until 16 clocks before slot 3, then full bias to the late reading), and the 4096 Hz
+       row runs over 8 mismatch samples at ff_hot. Before the CI run, that bench gave 0.247 mV
+       over 186 us and 0.662 mV over 740 us at ff_hot over the same 8 samples.
+     - Rows ``droop_4096`` (8 samples) and ``droop_1024`` of signoff/gotsam_neutral.toml; the
+       droop rows of ``make neutral`` at every corner, with mismatch and at 1.62 V; the note
+       *Power of the four-channel macro*.
+   * - D36
+     - The variant's bias slice built its fifth from 2.4 um units, which gave a full bias 2.0 %
+       above the three-channel slice's at tt, 3.2 % at ss_cold and 0.9 % at ff_hot by .op, against
+       its comment. The quarter tried before it used 3 um units, whose full bias was not
+       checked. The power figures that chose the hold bias carried such errors.
+     - medium
+     - The slice is built from the reference's 2 um unit, with a half unit as two units in
+       series. Its full bias is 1.0 to 1.5 % below the three-channel slice's and its hold bias
+       0.246 to 0.248 of full, by the same .op deck; the comment says so.
+     - The .op deck of the review (the two slices side by side at tt, ss_cold and ff_hot), run
+       once and not committed; the power row.
+   * - D37
+     - The power row leaves out the sequencer, whose d_cosim model draws from its own supply.
+       The stock flow reports 33 to 50 uW for the routed four-channel sequencer at its Liberty
+       corners, against a margin of 63 uW at tt.
+     - low
+     - The sequencer's power from the flow's report is stated beside the row in the datasheet,
+       as an estimate at the Liberty corners and not a transistor figure.
+     - The flow's power report of the CI run; the datasheet.
+   * - D38
+     - The model takes its droop at full bias, so for the variant it leaves out the main loss of
+       a waiting channel, about 55 times larger at ff_hot at a fifth. The loss is nearly in
+       proportion to the held value, so it acts as a gain loss and the SNDR barely moves.
+     - low
+     - None in this change: the model bench of the variant does not characterise droop at hold
+       bias yet. It stands in ``signoff/pending`` as ``neutral_model_droop``.
+     - Not covered.
+   * - D39
+     - Nothing tests the bit order of the four-channel d_cosim wrapper. A crossed ACTIVE pair
+       would only move which OTA is at hold bias. A run of the wrapper alone in ngspice over two
+       test-length frames matched the table of phases.py on every output and clock.
+     - low
+     - None in this change beyond that run; the frame bench catches crossed select and CHANNEL
+       bits through VM. It stands in ``signoff/pending`` as ``neutral_cosim_order``.
+     - The one run of the review; not a test.
+

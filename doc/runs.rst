@@ -1487,3 +1487,83 @@ up to 1.09 dB. No order of the slices can give the old one, since each channel's
 came before the reference in the single file and its units after it. The mismatch figures
 therefore stand as new draws of the same spread, and the comparison without mismatch as the
 check that nothing changed.
+
+Four-channel macro
+~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` was run once on 2026-12-25 at commit 7dfa312, in a fresh clone under ``env -i``
+with an empty HOME, timed by ``/usr/bin/time -v``. The Makefile now runs the three
+configurations side by side, each under GNU time. A ``make neutral`` run (the sweep below) was
+started at the same time at nice 19, so it took little CPU time while CI ran but shared the
+caches and memory of the machine. The unit tests passed (313), and all three configurations
+ended SIGNOFF PASS. signoff/gotsam.toml met its 23 rows and caught its three planted faults,
+signoff/channel.toml passed DRC, LVS, extraction and its rows and caught the crossed X taps, and
+signoff/gotsam_neutral.toml met its 13 rows and caught both of its planted faults:
+``active3_held_high`` read 1.657 mW in the power row against 1.5 mW, and ``neutral_frame_slip``
+failed the logic bench with 27 failed checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall time, min
+     - User time, CPU-min
+     - Rows, s
+     - Faults, s
+   * - signoff/gotsam.toml
+     - 39.3
+     - 161.9
+     - 1994
+     - 365
+   * - signoff/gotsam_neutral.toml
+     - 39.9
+     - 108.5
+     - 1778
+     - 613
+   * - signoff/channel.toml
+     - 1.6
+     - 3.1
+     - 79
+     - 17
+   * - whole ``.ci/run``
+     - 40.4
+     - 273.9
+     -
+     -
+
+The run missed both of its time limits, 30 minutes and 200 CPU-minutes, and the four-channel
+rows took 108.5 CPU-minutes against the 50 allowed for them, so ``ci_time`` is back in
+``signoff/pending``. The three-channel configuration ran the same benches on the same netlists
+as at 980eaf8 (149.1 CPU-minutes for it and the channel together), so about 16 CPU-minutes of
+its rise came from the third configuration and the sweep sharing the machine. What was tried on
+the four-channel rows, each on 2026-12-25 with ``signoff sim``:
+
+- The power bench with ``.options trtol=20`` gave the same 1.4147 mW in 722 CPU-seconds against
+  674 s as committed, run side by side: its time step is set by the edges of the clock and of
+  the sequencer's outputs, not by the truncation error.
+- A digital oscillator in place of the analog CLK and its bridge stopped with "time reversal" in
+  the Icarus interface of d_cosim, since the analog solver stepped back behind a clock edge that
+  the sequencer had already taken.
+- Settling, skew and the model run at the one corner that was worst for three channels, and the
+  droop rows at ff_hot, where the leakage at hold bias is ten times that of the other corners;
+  ``make neutral`` runs them all. The frame rows at every corner and the power row with its
+  fault remain, and they take most of the time: four frame runs of about 8 minutes each and two
+  power runs of about 11 under the load of this run.
+
+Figures of the four-channel rows in this run, with the extracted channels and the bias, mux and
+wires as SPICE netlists: the whole frame 0.146 mV at tt and rate 0 and 0.379 mV at ff_hot, full
+scale and rate 1 (limit 1.0 mV); power 1.437 mW at tt (1.5 mW); droop over 186 us 0.247 mV at
+ff_hot, 105 C, over 8 mismatch samples (0.3 mV), and over 740 us 0.064 mV without mismatch
+(1.2 mV); settling with four mux inputs 0.124 mV at ss_cold and rate 1 (0.2 mV); skew 0.252 ns
+at ss_cold (1 ns, stretch); model SNDR 76.95 dB at ff_hot for the worst channel (74 dB) and
+agreement with the transistors 0.0127 mV (0.2 mV); logic bench and reset test 0 and 0; the
+routed four-channel sequencer's setup slack 7.586 ns and hold slack 0.106 ns with no routing
+violations. The flow's power report of the routed four-channel sequencer gives 33.1 uW at the
+slow Liberty corner and 49.5 uW at the fast one, which the power row leaves out because the
+sequencer runs in d_cosim on its own supply.
+
+The figures of signoff/gotsam.toml agree with the run of the split slices above, since the
+sequencer's logic and every device are unchanged; among the worst figures of the README, only
+the droop at 1.62 V and 1024 Hz over mismatch moved from that of 980eaf8, from 0.245 to 0.226 mV,
+with the new draws of the split.
+

@@ -61,10 +61,10 @@ which is 7 while no channel is on VM. Its conversions are 576 clocks at 4096 Hz 
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-25, at commit 980eaf8,
-which runs `signoff run` on signoff/gotsam.toml and signoff/channel.toml side by side (the note
-*Sign-off runs* in doc/, section *Continuous integration with the merged extraction and the
-shorter benches*). Each is the worst over the corners tt, ss_cold and ff_hot and over both
+Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-25, at commit 7dfa312,
+which runs `signoff run` on signoff/gotsam.toml, signoff/gotsam_neutral.toml and
+signoff/channel.toml side by side (the note *Sign-off runs* in doc/, section *Four-channel
+macro*). Each is the worst over the corners tt, ss_cold and ff_hot and over both
 rates, unless the row says otherwise. In the column "Netlist", *extracted* means that the three
 channels were simulated from the merged extraction of the drawn channel (Magic's extraction
 with parallel fingers merged: 87 transistors for 237 fingers, the 22 MIM units and 459 wiring
@@ -73,9 +73,9 @@ with estimated wire loads. signoff prints these rows as "met on the schematic" (
 netlist is not drawn; its rule for the label was not looked into). *Schematic* means the SPICE
 netlists of every block, *model* the real-number model with parameters from runs of the
 extracted channels at the same corner, *RTL* the sequencer in Icarus and *routed* the sequencer
-after the stock flow. Every row of both configurations is met, and both end SIGNOFF PASS,
-except the model's stretch row of 80 dB, which gates nothing and is listed in `signoff/pending`
-(the note *Model SNDR against the stretch row*).
+after the stock flow. Every row of the three configurations is met, and all three end SIGNOFF
+PASS, except the model's stretch row of 80 dB, which gates nothing and is listed in
+`signoff/pending` (the note *Model SNDR against the stretch row*).
 
 | Row | Limit | Worst | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ except the model's stretch row of 80 dB, which gates nothing and is listed in `s
 | Droop at 4096 Hz, 8 mismatch samples a corner (own row) | 0.3 mV | 0.018 mV | ss_cold process, sample 4 | droop | extracted | met |
 | Droop at 1024 Hz, 8 mismatch samples a corner (own row) | 1.2 mV | 0.025 mV | ss_cold process, sample 4 | droop | extracted | met |
 | Droop at 4096 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 0.3 mV | 0.074 mV | sample 4 | droop | extracted | met |
-| Droop at 1024 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 1.2 mV | 0.245 mV | sample 6 | droop | extracted | met |
+| Droop at 1024 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 1.2 mV | 0.226 mV | sample 4 | droop | extracted | met |
 | Hold settling with the switched modulator load | 0.2 mV | 0.118 mV | ss_cold, rate 1 | settling | extracted | met |
 | PSRR at 2.048 kHz, 8 mismatch samples a corner | 60 dB min | 67.5 dB | ss_cold, rate 0, sample 5 | psrr | extracted | met |
 | Power, 4096 Hz frame | 1.5 mW | 1.252 mW | tt | power | extracted | met |
@@ -106,6 +106,30 @@ except the model's stretch row of 80 dB, which gates nothing and is listed in `s
 | Routed sequencer, setup slack with a 5 % derate | 0 ns min | 7.621 ns | slow Liberty (9.250 ns fast) | flow | routed | met |
 | Routed sequencer, hold slack with a 5 % derate | 0 ns min | 0.195 ns | fast Liberty (0.519 ns slow) | flow | routed | met |
 | Routed sequencer, violations after detailed routing | 0 | 0 | sky130hd | flow | routed | met |
+
+The rows of gotsam_neutral in the same run, with its four channels from the same merged
+extraction and its own bias slice at a quarter of full bias in hold:
+
+| Row of gotsam_neutral | Limit | Worst | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Whole frame, full scale, 4096 Hz (typical) | 1.0 mV | 0.146 mV | tt | frame | extracted | met |
+| Whole frame, full scale, 1024 Hz | 1.0 mV | 0.379 mV | ff_hot | frame | extracted | met |
+| Power, 4096 Hz frame | 1.5 mW | 1.437 mW | tt | power | extracted | met |
+| Droop over 186 us with channel 3's bias sequence, 8 mismatch samples | 0.3 mV | 0.247 mV | ff_hot at 105 C, sample 6 | droop | extracted | met |
+| Droop over 740 us with channel 3's bias sequence | 1.2 mV | 0.064 mV | ff_hot at 105 C | droop | extracted | met |
+| Hold settling with four mux inputs | 0.2 mV | 0.124 mV | ss_cold, rate 1 | settling | extracted | met |
+| Sampling skew across four channels (stretch) | 1 ns | 0.252 ns | ss_cold | skew | extracted | met |
+| Model SNDR, each of four channels | 74 dB min | 76.9 dB | ff_hot | model | model | met |
+| Model against transistors | 0.2 mV | 0.0127 mV | ff_hot | model | model and extracted | met |
+| Logic bench and reset test, four channels | 0 | 0 | both rates and the test length | logic | RTL | met |
+| Routed four-channel sequencer, setup and hold slack | 0 ns min | 7.586 and 0.106 ns | slow and fast Liberty | flow | routed | met |
+| Routed four-channel sequencer, violations | 0 | 0 | sky130hd | flow | routed | met |
+
+CI runs these rows at the corners named in signoff/gotsam_neutral.toml, the worst for three
+channels, and `make neutral` runs every row of signoff/gotsam.toml on gotsam_neutral (the note
+*Sign-off runs*). The power row leaves out the sequencer, which the stock flow puts at 33 to
+50 uW. Its two planted faults were caught: active[3] held high (row `power`, 1.657 mW) and a
+slip in the four-slot frame table (row `logic_bench`, 27 failed checks).
 
 Against the CI run at commit 1ceae33, on Magic's own extraction and the longer benches, the
 sampled-value error fell from 0.268 to 0.249 mV because its bench now judges the first frame
@@ -124,8 +148,10 @@ at minus full scale, zero and plus full scale, with the phase lines' estimated r
 fs, -40 C and 1.62 V misses there and is listed in `signoff/pending`. The four planted faults
 were caught: the VMID divider (row `droop_4096`), the bias block's reference multiplier (row
 `sndr`), feedback opening with sample (row `logic_bench`) and crossed X taps in the layout (LVS
-of signoff/channel.toml). The same CI run took 24.7 minutes of wall time and 149.1 CPU-minutes
-of user time on 8 cores. The OTA offset over mismatch on the merged extraction against Magic's
+of signoff/channel.toml). The same CI run took 40.4 minutes of wall time and 273.9 CPU-minutes
+of user time on 8 cores (161.9 for signoff/gotsam.toml, 108.5 for signoff/gotsam_neutral.toml
+and 3.1 for signoff/channel.toml), over the 30 minutes and 200 CPU-minutes that CI must keep,
+so `ci_time` stands in `signoff/pending`. The OTA offset over mismatch on the merged extraction against Magic's
 own is compared in the note *Sign-off runs*; over 30 seeds its sigma was 27 % above, against
 the 25 % allowed, and that miss is listed in `signoff/pending`.
 
