@@ -1567,3 +1567,158 @@ sequencer's logic and every device are unchanged; among the worst figures of the
 the droop at 1.62 V and 1024 Hz over mismatch moved from that of 980eaf8, from 0.245 to 0.226 mV,
 with the new draws of the split.
 
+Four-channel macro against every three-channel row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make neutral`` runs every row of signoff/gotsam.toml on gotsam_neutral through
+benches/neutral/sweep.toml: the specification's rows from the locked limits and the project's
+droop rows over mismatch and at 1.62 V, with the four-channel benches, at every corner, rate,
+level and mismatch sample of the three-channel rows. Its command was run once on 2026-12-25 in
+an export of commit 7dfa312 (``signoff sim benches/neutral/sweep.toml frame power startup
+sample_error droop settling psrr stability skew model logic flow -j 8``), at nice 19 beside the
+CI run above, and took 73.5 minutes of wall time and 303.9 CPU-minutes. Eight of its twelve
+frame runs were starved by the CI run and stopped at signoff's time-out with no figure,
+so the frame bench alone was run again once the machine was free
+(``signoff sim benches/neutral/sweep.toml frame -j 12``, 12.0 minutes and 93.0 CPU-minutes). All figures are from the extracted
+channels with the bias, mux and wires as SPICE netlists, and the model's from the real-number
+model with parameters from those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - ``function_tt``
+     - 1 mV
+     - 0.145998 mV
+     - tt fullscale=1 rate=0 (frame run again)
+     - met (8 values)
+   * - ``function``
+     - 1 mV
+     - 0.378673 mV
+     - ff_hot fullscale=1 rate=1 (frame run again)
+     - met (48 values)
+   * - ``sample_error``
+     - 1 mV
+     - 0.2682 mV
+     - ff_hot rate=1
+     - met (23 values)
+   * - ``sample_error_mismatch``
+     - 1 mV
+     - 0.2796 mV
+     - ff_hot rate=1 sample 8
+     - met (192 values)
+   * - ``droop_4096``
+     - 0.3 mV
+     - 0.0211 mV
+     - ff_hot rate=0 temp=105
+     - met (12 values)
+   * - ``droop_1024``
+     - 1.2 mV
+     - 0.0643 mV
+     - ff_hot rate=1 temp=105
+     - met (12 values)
+   * - ``settling``
+     - 0.2 mV
+     - 0.123504 mV
+     - ss_cold rate=1
+     - met (24 values)
+   * - ``psrr``
+     - 60 dB min
+     - 67.4473 dB
+     - ss_cold rate=0 sample 5
+     - met (192 values)
+   * - ``power``
+     - 1.5 mW
+     - 1.43685 mW
+     - tt
+     - met (1 values)
+   * - ``sndr``
+     - 74 dB min
+     - 76.948 dB
+     - ff_hot
+     - met (12 values)
+   * - ``sndr_stretch``
+     - 80 dB min
+     - 76.948 dB
+     - ff_hot
+     - missed, stretch (12 values)
+   * - ``model_agreement``
+     - 0.2 mV
+     - 0.01268 mV
+     - ff_hot
+     - met (23 values)
+   * - ``skew``
+     - 1 ns
+     - 0.25222 ns
+     - ss_cold
+     - met (3 values)
+   * - ``stability_dm``
+     - 60 deg min
+     - 66.559 deg
+     - ff_hot rate=0
+     - met (36 values)
+   * - ``stability_cm``
+     - 45 deg min
+     - 82.428 deg
+     - ss_cold rate=1
+     - met (36 values)
+   * - ``startup``
+     - 20 us
+     - 2.7599 us
+     - ss_cold
+     - met (3 values)
+   * - ``logic_bench``
+     - 0
+     - 0
+     - tt
+     - met (1 values)
+   * - ``logic_reset``
+     - 0
+     - 0
+     - tt
+     - met (1 values)
+   * - ``flow_setup``
+     - 0 ns min
+     - 7.586 ns
+     - tt
+     - met (2 values)
+   * - ``flow_hold``
+     - 0 ns min
+     - 0.106 ns
+     - tt
+     - met (2 values)
+   * - ``flow_routing``
+     - 0
+     - 0
+     - tt
+     - met (1 values)
+   * - ``droop_4096_mismatch``
+     - 0.3 mV
+     - 0.2474 mV
+     - ff_hot rate=0 temp=105 sample 6
+     - met (96 values)
+   * - ``droop_1024_mismatch``
+     - 1.2 mV
+     - 0.6618 mV
+     - ff_hot rate=1 temp=105 sample 6
+     - met (96 values)
+   * - ``droop_4096_low_supply``
+     - 0.3 mV
+     - 0.0499 mV
+     - ff_hot rate=0 temp=105 vdd=1.62 sample 6
+     - met (32 values)
+   * - ``droop_1024_low_supply``
+     - 1.2 mV
+     - 0.09 mV
+     - ff_hot rate=1 temp=105 vdd=1.62 sample 1
+     - met (32 values)
+
+Every row is met but the stretch row ``sndr_stretch``, as for three channels. The droop over
+mismatch is the row closest to its limit: 0.247 mV against 0.3 mV over 186 us at ff_hot,
+where the three-channel macro loses 0.018 mV, because a waiting channel of this macro holds at a
+quarter of full bias (the note *Power of the four-channel macro*).
+
