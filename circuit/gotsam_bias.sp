@@ -29,8 +29,10 @@ xvcas_diode VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.14
 * VMID DIVIDER
 * The two S3 clamps and the two mux clamps of each idle channel return their open halves'
 * leakage here, up to about 0.3 uA each at ff_hot, so the divider is kept low: res_high_po at
-* 46 kOhm a side, 20 uA at tt, which holds VMID within about 10 mV. 3.6 pF gives an 80 ns time
-* constant.
+* 46 kOhm a side, 20 uA at tt, which holds VMID within about 10 mV in the three-channel macro.
+* In the four-channel macro, whose waiting channels hold at lower bias and leak more, VMID fell
+* by 54 mV at ff_hot at a fifth of full bias; its droop rows judge that. 3.6 pF gives an 80 ns
+* time constant.
 xvmid_upper VDD VMID VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xvmid_lower VMID VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xvmid_cap0 VMID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

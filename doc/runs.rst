@@ -1545,7 +1545,7 @@ the four-channel rows, each on 2026-12-25 with ``signoff sim``:
   the Icarus interface of d_cosim, since the analog solver stepped back behind a clock edge that
   the sequencer had already taken.
 - Settling, skew and the model run at the one corner that was worst for three channels, and the
-  droop rows at ff_hot, where the leakage at hold bias is ten times that of the other corners;
+  droop rows at ff_hot, where the leakage at hold bias was six to twelve times that of the other corners at a fifth of full bias;
   ``make neutral`` runs them all. The frame rows at every corner and the power row with its
   fault remain, and they take most of the time: four frame runs of about 8 minutes each and two
   power runs of about 11 under the load of this run.
