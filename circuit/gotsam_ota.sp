@@ -4,8 +4,9 @@
 * lvt for tail headroom at ss_cold, 16 fingers of 15 um in weak inversion for gm, L 0.75 um for fold-node resistance
 xin_p fold_p XP tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.75 nf=16 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xin_n fold_n XN tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.75 nf=16 ad=69.6 as=69.6 pd=480.58 ps=480.58
-* 20 fingers of the 5 um sink unit, 120 uA
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=29 as=29 pd=200.58 ps=200.58
+* 20 fingers of 5.5 um, 22 sink units or 132 uA. The pair takes this much of the fold current
+* because its gm and slew set half-bias settling when hot; the cascodes keep 12 uA when it is fully steered.
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=110 l=1 nf=20 ad=31.9 as=31.9 pd=220.58 ps=220.58
 
 * FOLD SOURCES
 * 24 fingers of 25 um, 144 uA each, saturated at 0.2 V
@@ -23,18 +24,19 @@ xcasn_p OUTP bias_nc sink_p VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=34.8 a
 xcasn_n OUTN bias_nc sink_n VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * SINKS
-* 14 fingers of the 5 um unit, 84 uA each at CMC equal to VBN
-xsink_p sink_p CMC VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xsink_n sink_n CMC VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* 14 fingers of 4.65 um, 13 sink units or 78 uA each at CMC equal to VBN, so that a sink and half the tail
+* match the 24 units of a fold source. The generator draws fingers on a 10 nm step.
+xsink_p sink_p CMC VSS VSS sky130_fd_pr__nfet_01v8 w=65.1 l=1 nf=14 ad=18.88 as=18.88 pd=130.78 ps=130.78
+xsink_n sink_n CMC VSS VSS sky130_fd_pr__nfet_01v8 w=65.1 l=1 nf=14 ad=18.88 as=18.88 pd=130.78 ps=130.78
 
 * OUTPUT COMPENSATION
-* Each output sees 1.0 pF through 1 kOhm to VSS. The zero keeps 60 degrees in hold while the mux leaves the output unloaded,
-* and 1.0 pF rather than 1.5 pF leaves the extracted channel's half-bias settling inside its row.
-* 1.41 um is a width that the layout generator draws; 3.26 um long keeps the 1.03 kOhm of the first cut
-xzero_p OUTP comp_p VSS sky130_fd_pr__res_high_po_1p41 l=3.26
-xzero_n OUTN comp_n VSS sky130_fd_pr__res_high_po_1p41 l=3.26
-xcomp_p comp_p VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=18
-xcomp_n comp_n VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=18
+* Each output sees 1.2 pF through 0.88 kOhm to VSS. The zero keeps 60 degrees in hold while the mux leaves the
+* output unloaded. A larger resistor rings the hold loop at ss_cold, and a smaller capacitor costs that margin.
+* 1.41 um is a width that the layout generator draws
+xzero_p OUTP comp_p VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xzero_n OUTN comp_n VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xcomp_p comp_p VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=21.6
+xcomp_n comp_n VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=21.6
 
 * INPUT BIAS DIODE
 * lvt and L 2 um so that IB sits near 0.78 V at ss_cold, leaving headroom for the mirror that sinks it

@@ -258,21 +258,21 @@ proc gotsam_ota::draw {} {
     # clears the input strips and rises straight to the tail bus; the rest
     # join them on a metal2 strap. Even strips are VSS.
 
-    place_mos xtail sky130_fd_pr__nfet_01v8 [expr {$axis + 0.27}] 58.1 5 1 20 bottom
+    place_mos xtail sky130_fd_pr__nfet_01v8 [expr {$axis + 0.27}] 58.1 5.5 1 20 bottom
     for {set k 0} {$k <= 20} {incr k} {
         set x [tail_strip $k]
         if {$k % 2 == 0} {
             via_m1 $x 57.6
             continue
         }
-        if {$k % 4 == 3} {strip_to_bus $x 60.6 $bus_tail}
+        if {$k % 4 == 3} {strip_to_bus $x 60.85 $bus_tail}
         via_m1 $x 59.6
     }
     paint_box metal2 [expr {[tail_strip 0] - 0.25}] 57.35 [expr {[tail_strip 20] + 0.25}] 57.85
     paint_box metal2 [expr {[tail_strip 1] - 0.25}] 59.35 [expr {[tail_strip 19] + 0.25}] 59.85
-    paint_box metal1 [expr {[tail_strip 0] + 0.165}] 55.21 68.15 55.44
-    via_m1 68.0 55.325
-    paint_box metal2 67.84 55.075 104.15 55.575
+    paint_box metal1 [expr {[tail_strip 0] + 0.165}] 54.96 68.15 55.19
+    via_m1 68.0 55.075
+    paint_box metal2 67.84 54.825 104.15 55.325
     tap_strip p 33.2 54.2 70.25 54.61
     foreach x {49.8 51.725 53.65} {via_m1 $x 54.405}
 
@@ -287,10 +287,10 @@ proc gotsam_ota::draw {} {
         for {set j 0} {$j <= 6} {incr j} {
             strip_to_bus [mirror $side [casn_strip $j]] 9.1 [expr {$j % 2 ? 8.35 : 7.35}]
         }
-        place_mos xsink_$net sky130_fd_pr__nfet_01v8 [mirror $side 10.675] 4.1 5 1 14 bottom
+        place_mos xsink_$net sky130_fd_pr__nfet_01v8 [mirror $side 10.675] 3.925 4.645 1 14 bottom
         for {set j 0} {$j <= 14} {incr j} {
             set x [mirror $side [sink_strip $j]]
-            if {$j % 2} {strip_to_bus $x 6.6 7.35} else {via_m1 $x 2.1}
+            if {$j % 2} {strip_to_bus $x 6.25 7.35} else {via_m1 $x 2.1}
         }
         paint_side $side metal2 1.395 7.1 19.955 7.6
         tap_side $side p 0.55 9.3 0.96 28.9
@@ -315,7 +315,7 @@ proc gotsam_ota::draw {} {
     # the cap layer (capm.11), where the zero resistor picks it up on metal1.
 
     foreach side {left right} net {p n} {
-        place_device xzero_$net sky130_fd_pr__res_high_po_1p41 ppolyres [mirror $side 15.0] 44.0 l 3.26
+        place_device xzero_$net sky130_fd_pr__res_high_po_1p41 ppolyres [mirror $side 15.0] 44.0 l 2.6
         via_m1 [mirror $side 15.0] 46.6
         paint_side $side metal1 15.0 41.2 20.36 41.54
         set x [mirror $side 20.2]
@@ -324,7 +324,7 @@ proc gotsam_ota::draw {} {
         paint_side $side metal3 19.9 41.07 20.5 41.67
         via_m3 $x 41.37
         paint_side $side metal4 19.95 41.0 22.8 41.74
-        place_device xcomp_$net sky130_fd_pr__cap_mim_m3_1 metal3 [mirror $side 36.295] 39.2 w 27 l 18
+        place_device xcomp_$net sky130_fd_pr__cap_mim_m3_1 metal3 [mirror $side 36.295] 39.2 w 27 l 21.6
         for {set y 31.0} {$y <= 47.0} {set y [expr {$y + 2.0}]} {
             via_m2 [mirror $side 49.6] $y
         }
@@ -412,7 +412,7 @@ proc gotsam_ota::draw {} {
             VSS 109.695 132.25 bias_nc 105.25 125.245 VBN 103.85 $right_edge bias_pc 104.65 114.57] {
         paint_box metal2 $x0 [expr {$bus($net) - 0.2}] $x1 [expr {$bus($net) + 0.2}]
     }
-    paint_box metal2 103.85 55.075 104.15 59.55
+    paint_box metal2 103.85 54.825 104.15 59.55
     paint_box metal2 104.65 30.1 104.95 58.75
     via_m1 104.8 30.28
     paint_box metal1 133.35 0.45 133.65 $bus(IB)
