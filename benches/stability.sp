@@ -73,9 +73,12 @@ vcmi cmi 0 dc 0 ac 0
 
 * BENCH-ONLY DC PATHS
 * In hold, X and CMC connect only to capacitors and gates. Each output reaches its X through
-* 1 GOhm and the held value, and CMC is servoed through 1 GOhm to the level that puts the output
+* 1 GOhm and the held value, and CMC is servoed through 100 GOhm to the level that puts the output
 * common mode on the input common mode. The servo senses through a 1 MOhm, 1 F filter, so it
 * acts at DC alone. VM floats while the mux is open, so it is tied to VCM through 1 GOhm.
+* The CMFB capacitors are 0.1 pF, 160 GOhm each at 10 Hz, so a 1 GOhm servo path would hold CMC
+* at the bottom of the sweep and open the common-mode loop there. The servo gain of 3000 keeps
+* the output common mode within 1 mV through 100 GOhm, as in the noise bench of the model.
 vheldp heldp outp -0.3
 vheldn heldn outn 0.3
 rdcp heldp xps 1G
@@ -83,8 +86,8 @@ rdcn heldn xns 1G
 bsense ocm 0 v = 0.5*(v(outp) + v(outn)) - 0.5*(v(inp) + v(inn))
 rsense ocm ocmf 1meg
 csense ocmf 0 1
-bservo servo 0 v = v(vbn) + 30*v(ocmf)
-rservo servo cmco 1G
+bservo servo 0 v = v(vbn) + 3000*v(ocmf)
+rservo servo cmco 100G
 rvmp vmp vcm 1G
 rvmn vmn vcm 1G
 

@@ -11,18 +11,18 @@ xtransfer_buf_n transfer_t transfer_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0
 xtransfer_buf_p transfer_t transfer_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * FIXED CAPACITORS
-* 0.05 pF each. They and the refresh pair load the outputs in every modulator phase, which slows half-bias
-* settling when hot, so they are kept small. CMC then follows about a quarter of an output common-mode step.
-xfixed_p CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=2.5
-xfixed_n CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=2.5
+* 0.1 pF each. They and the refresh pair load the outputs in every modulator phase, which slows half-bias
+* settling when hot, so they are kept small. CMC then follows about two thirds of an output common-mode step.
+xfixed_p CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=5
+xfixed_n CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=5
 
 * REFRESH CAPACITORS
 * equal to the fixed ones, so each refresh halves the common-mode error
-xstore_p store_top_p store_bot_p sky130_fd_pr__cap_mim_m3_1 w=10 l=2.5
-xstore_n store_top_n store_bot_n sky130_fd_pr__cap_mim_m3_1 w=10 l=2.5
+xstore_p store_top_p store_bot_p sky130_fd_pr__cap_mim_m3_1 w=10 l=5
+xstore_n store_top_n store_bot_n sky130_fd_pr__cap_mim_m3_1 w=10 l=5
 
 * REFRESH SWITCHES
-* mid-rail transmission gates, at most 3.4 kOhm against 0.05 pF
+* mid-rail transmission gates, at most 3.4 kOhm against 0.1 pF
 xin_p_n INP refresh_t store_bot_p VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin_p_p INP refresh_b store_bot_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin_n_n INN refresh_t store_bot_n VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

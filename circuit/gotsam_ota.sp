@@ -4,9 +4,11 @@
 * lvt for tail headroom at ss_cold, 16 fingers of 15 um in weak inversion for gm, L 0.75 um for fold-node resistance
 xin_p fold_p XP tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.75 nf=16 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xin_n fold_n XN tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.75 nf=16 ad=69.6 as=69.6 pd=480.58 ps=480.58
-* 20 fingers of 5.5 um, 22 sink units or 132 uA. The pair takes this much of the fold current
+* 20 fingers of 2.75 um, 22 sink units or 132 uA. The pair takes this much of the fold current
 * because its gm and slew set half-bias settling when hot; the cascodes keep 12 uA when it is fully steered.
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=110 l=1 nf=20 ad=31.9 as=31.9 pd=220.58 ps=220.58
+* The tail and the sinks are written as m= fingers, as drawn. The kit adjusts the threshold by the instance
+* width, so nf= would model a wide device and overstate the tail against the narrow replica at ss.
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 m=20 mult=20
 
 * FOLD SOURCES
 * 24 fingers of 25 um, 144 uA each, saturated at 0.2 V
@@ -24,19 +26,22 @@ xcasn_p OUTP bias_nc sink_p VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=34.8 a
 xcasn_n OUTN bias_nc sink_n VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * SINKS
-* 14 fingers of 4.65 um, 13 sink units or 78 uA each at CMC equal to VBN, so that a sink and half the tail
+* 14 fingers of 2.33 um, 13 sink units or 78 uA each at CMC equal to VBN, so that a sink and half the tail
 * match the 24 units of a fold source. The generator draws fingers on a 10 nm step.
-xsink_p sink_p CMC VSS VSS sky130_fd_pr__nfet_01v8 w=65.1 l=1 nf=14 ad=18.88 as=18.88 pd=130.78 ps=130.78
-xsink_n sink_n CMC VSS VSS sky130_fd_pr__nfet_01v8 w=65.1 l=1 nf=14 ad=18.88 as=18.88 pd=130.78 ps=130.78
+* The sink unit is short so that its gates load CMC little against the CMFB capacitors. A drop to hold bias
+* then takes the output common mode only a little further than the sink gate voltage falls.
+xsink_p sink_p CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.33 l=0.5 ad=0.6757 as=0.6757 pd=5.24 ps=5.24 m=14 mult=14
+xsink_n sink_n CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.33 l=0.5 ad=0.6757 as=0.6757 pd=5.24 ps=5.24 m=14 mult=14
 
 * OUTPUT COMPENSATION
-* Each output sees 1.2 pF through 0.88 kOhm to VSS. The zero keeps 60 degrees in hold while the mux leaves the
-* output unloaded. A larger resistor rings the hold loop at ss_cold, and a smaller capacitor costs that margin.
+* Each output sees 1.15 pF through 0.74 kOhm to VSS. At every locked corner the zero keeps 60 degrees in hold
+* while the mux leaves the output unloaded. A larger resistor rings the hold loop at ss_cold, and a larger
+* capacitor slows half-bias settling when hot.
 * 1.41 um is a width that the layout generator draws
-xzero_p OUTP comp_p VSS sky130_fd_pr__res_high_po_1p41 l=2.6
-xzero_n OUTN comp_n VSS sky130_fd_pr__res_high_po_1p41 l=2.6
-xcomp_p comp_p VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=21.6
-xcomp_n comp_n VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=21.6
+xzero_p OUTP comp_p VSS sky130_fd_pr__res_high_po_1p41 l=1.9
+xzero_n OUTN comp_n VSS sky130_fd_pr__res_high_po_1p41 l=1.9
+xcomp_p comp_p VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=20.7
+xcomp_n comp_n VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=20.7
 
 * INPUT BIAS DIODE
 * lvt and L 2 um so that IB sits near 0.78 V at ss_cold, leaving headroom for the mirror that sinks it
@@ -59,11 +64,11 @@ xpc_sink bias_pc bias_nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0
 xpc_diode bias_pc bias_pc VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * SINK REPLICA
-* One fold finger feeds one sink finger through matched cascodes. That finger stands for a sink plus half the tail,
+* One fold finger feeds one sink unit through matched cascodes. That unit stands for a sink plus half the tail,
 * so VBN is the sink gate voltage at which the output common mode balances.
 xrep_fold rep_fold bias_g VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xrep_casp VBN bias_pc rep_fold VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xrep_casn VBN bias_nc rep_sink VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
-xrep_sink rep_sink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrep_sink rep_sink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 .ends gotsam_ota

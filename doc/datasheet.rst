@@ -302,6 +302,12 @@ corner.
      - 0.118 mV
      - ss_cold, rate 1
      - extracted, settling
+   * - Hold settling hot at 1.62 V
+     - rate 1, ss with passives high and tt
+     - 0.2 mV
+     - 0.167 mV
+     - ss, 105 C, 1.62 V
+     - extracted, settling
    * - PSRR at 2.048 kHz
      - hold, 8 fixed seeds a corner
      - 60 dB min
@@ -341,7 +347,7 @@ corner.
    * - Differential phase margin
      - sample and hold, with and without the load; hold with the mux open at three levels
      - 60 deg min
-     - 66.5 deg
+     - 61.8 deg
      - ff_hot, rate 0
      - schematic, stability
    * - Common-mode phase margin

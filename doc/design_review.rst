@@ -9,7 +9,8 @@ and a fresh review of the changes that followed it (the mux T-switches, the wake
 benches) added D17 to D21. The reset test of the logic added D22, and a fresh review of the
 model, the logic and the flow added D23 to D28. The findings on the landed design and on the
 plan's revision for the neutral channel and a lighter sign-off were added as D29 to D34, and a
-fresh review of the four-channel macro's sequencing and power added D35 to D39. Each
+fresh review of the four-channel macro's sequencing and power added D35 to D39. Runs hot at
+1.62 V added D40. Each
 case below failed on the plan as first written. The table gives the fix that the design carries and the bench or run that shows it closed. Where that run has not
 been made yet, the table says so and the item stands in ``signoff/pending``.
 
@@ -405,4 +406,9 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
      - None in this change beyond that run; the frame bench catches crossed select and CHANNEL
        bits through VM. It stands in ``signoff/pending`` as ``neutral_cosim_order``.
      - The one run of the review; not a test.
-
+   * - D40
+     - Hot at 1.62 V, rate 1, half-bias settling left 0.80 mV at ss and 0.35 mV at tt, against
+       0.2 mV.
+     - high
+     - Tail and sinks at L 0.5 um, 22 and 13 units; CMFB capacitors of 0.1 pF.
+     - Rows ``settling_slow_hot`` and ``settling_typical_hot_low_supply``.

@@ -4,7 +4,7 @@ namespace eval gotsam_cmfb {
     variable mirror 0
 
     # VERTICAL PLAN
-    variable cap_y 10.1         ;# lower edge of the capacitor row
+    variable cap_y 7.6          ;# lower edge of the capacitor row
     variable exit_y 12.4        ;# bottom-plate via stacks
     variable island_y 14.6      ;# top-plate via stacks
     variable cmc_y 15.8
@@ -109,7 +109,7 @@ proc gotsam_cmfb::place {device name x y args} {
 proc gotsam_cmfb::capacitor {name left flip} {
     variable cap_y
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 10 l 2.5
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 10 l 5
     select cell $name
     if {$flip} {
         sideways

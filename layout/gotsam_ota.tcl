@@ -131,8 +131,8 @@ proc gotsam_ota::input_strip {k} {return [expr {34.045 + 1.04 * $k}]}
 proc gotsam_ota::fold_strip {j} {return [expr {1.645 + 1.29 * $j}]}
 proc gotsam_ota::casp_strip {j} {return [expr {2.145 + 0.79 * $j}]}
 proc gotsam_ota::casn_strip {j} {return [expr {1.645 + 1.29 * $j}]}
-proc gotsam_ota::sink_strip {j} {return [expr {1.645 + 1.29 * $j}]}
-proc gotsam_ota::tail_strip {k} {return [expr {39.095 + 1.29 * $k}]}
+proc gotsam_ota::sink_strip {j} {return [expr {1.855 + 0.79 * $j}]}
+proc gotsam_ota::tail_strip {k} {return [expr {44.095 + 0.79 * $k}]}
 
 proc gotsam_ota::draw {} {
     variable axis
@@ -258,18 +258,18 @@ proc gotsam_ota::draw {} {
     # clears the input strips and rises straight to the tail bus; the rest
     # join them on a metal2 strap. Even strips are VSS.
 
-    place_mos xtail sky130_fd_pr__nfet_01v8 [expr {$axis + 0.27}] 58.1 5.5 1 20 bottom
+    place_mos xtail sky130_fd_pr__nfet_01v8 [expr {$axis + 0.27}] 56.725 2.75 0.5 20 bottom
     for {set k 0} {$k <= 20} {incr k} {
         set x [tail_strip $k]
         if {$k % 2 == 0} {
-            via_m1 $x 57.6
+            via_m1 $x 55.85
             continue
         }
-        if {$k % 4 == 3} {strip_to_bus $x 60.85 $bus_tail}
-        via_m1 $x 59.6
+        if {$k % 4 == 1} {strip_to_bus $x 58.1 $bus_tail}
+        via_m1 $x 57.6
     }
-    paint_box metal2 [expr {[tail_strip 0] - 0.25}] 57.35 [expr {[tail_strip 20] + 0.25}] 57.85
-    paint_box metal2 [expr {[tail_strip 1] - 0.25}] 59.35 [expr {[tail_strip 19] + 0.25}] 59.85
+    paint_box metal2 [expr {[tail_strip 0] - 0.25}] 55.6 [expr {[tail_strip 20] + 0.25}] 56.1
+    paint_box metal2 [expr {[tail_strip 1] - 0.25}] 57.35 [expr {[tail_strip 19] + 0.25}] 57.85
     paint_box metal1 [expr {[tail_strip 0] + 0.165}] 54.96 68.15 55.19
     via_m1 68.0 55.075
     paint_box metal2 67.84 54.825 104.15 55.325
@@ -277,9 +277,11 @@ proc gotsam_ota::draw {} {
     foreach x {49.8 51.725 53.65} {via_m1 $x 54.405}
 
     # VSS trunk between the compensation capacitors, which also takes their bottom plates
-    paint_box metal2 49.3 0 54.15 57.85
+    paint_box metal2 49.3 0 54.15 56.1
 
     # NMOS CASCODES AND SINKS
+    # The sinks start 0.21 um right of the cascodes, so that each sink drain via on
+    # the sink bus either lands on a cascode source via or clears it.
 
     foreach side {left right} {
         set net [expr {$side eq "left" ? "p" : "n"}]
@@ -287,12 +289,12 @@ proc gotsam_ota::draw {} {
         for {set j 0} {$j <= 6} {incr j} {
             strip_to_bus [mirror $side [casn_strip $j]] 9.1 [expr {$j % 2 ? 8.35 : 7.35}]
         }
-        place_mos xsink_$net sky130_fd_pr__nfet_01v8 [mirror $side 10.675] 3.925 4.645 1 14 bottom
+        place_mos xsink_$net sky130_fd_pr__nfet_01v8 [mirror $side 7.385] 2.77 2.33 0.5 14 bottom
         for {set j 0} {$j <= 14} {incr j} {
             set x [mirror $side [sink_strip $j]]
-            if {$j % 2} {strip_to_bus $x 6.25 7.35} else {via_m1 $x 2.1}
+            if {$j % 2} {strip_to_bus $x 3.935 7.35} else {via_m1 $x 2.1}
         }
-        paint_side $side metal2 1.395 7.1 19.955 7.6
+        paint_side $side metal2 1.395 7.1 13.165 7.6
         tap_side $side p 0.55 9.3 0.96 28.9
         paint_side $side metal1 0.64 1.94 0.87 9.6
         via_m1 [mirror $side 0.755] 2.1
@@ -315,7 +317,7 @@ proc gotsam_ota::draw {} {
     # the cap layer (capm.11), where the zero resistor picks it up on metal1.
 
     foreach side {left right} net {p n} {
-        place_device xzero_$net sky130_fd_pr__res_high_po_1p41 ppolyres [mirror $side 15.0] 44.0 l 2.6
+        place_device xzero_$net sky130_fd_pr__res_high_po_1p41 ppolyres [mirror $side 15.0] 44.0 l 1.9
         via_m1 [mirror $side 15.0] 46.6
         paint_side $side metal1 15.0 41.2 20.36 41.54
         set x [mirror $side 20.2]
@@ -324,7 +326,7 @@ proc gotsam_ota::draw {} {
         paint_side $side metal3 19.9 41.07 20.5 41.67
         via_m3 $x 41.37
         paint_side $side metal4 19.95 41.0 22.8 41.74
-        place_device xcomp_$net sky130_fd_pr__cap_mim_m3_1 metal3 [mirror $side 36.295] 39.2 w 27 l 21.6
+        place_device xcomp_$net sky130_fd_pr__cap_mim_m3_1 metal3 [mirror $side 36.295] 39.2 w 27 l 20.7
         for {set y 31.0} {$y <= 47.0} {set y [expr {$y + 2.0}]} {
             via_m2 [mirror $side 49.6] $y
         }
@@ -377,7 +379,7 @@ proc gotsam_ota::draw {} {
         xg_sink   117.47 0.5 4 VSS      bias_g
         xnc_diode 122.85 0.5 4 VSS      bias_nc
         xrep_casn 126.73 8.5 1 rep_sink VBN
-        xrep_sink 129.11 5   1 rep_sink VSS
+        xrep_sink 129.11 2.5 0.5 rep_sink VSS
     } {
         place_mos $name sky130_fd_pr__nfet_01v8 $x [expr {49.3 + $w / 2.0}] $w $l 1 bottom
         set half [expr {($l + 0.29) / 2.0}]
@@ -395,7 +397,7 @@ proc gotsam_ota::draw {} {
             }
         }
     }
-    paint_box metal1 127.26 57.95 128.58 58.2
+    paint_box metal1 127.26 57.95 128.83 58.2
     paint_box metal1 105.35 48.91 127.21 49.14
     paint_box metal1 128.63 48.91 130.75 49.14
     paint_box metal1 105.35 29.26 105.65 $bus(bias_nc)

@@ -21,8 +21,7 @@ gm of its input pair, which works in weak inversion and so loses a third of its 
 current between -40 C and 105 C. On the schematic at ss, 105 C and 1.62 V the hold loop with
 the modulator connected crossed over at 23.6 MHz, and the last 20 ns of each phase decayed
 with a time constant of about 5 ns, which left 0.40 mV at the end of the phase (0.24 mV at
-1.98 V). The extraction adds about 0.5 pF a side on the outputs, the bottom plates and X,
-which doubled the residue.
+1.98 V). The merged extraction doubled the residue.
 
 The PMOS cascodes sit close to triode in the same crossing, but they were not the cause: a
 cascode bias that gave them 0.08 V more moved the schematic figure by under 2 uV.
@@ -56,29 +55,76 @@ fourth lines were run with that other cascode bias.
      - 0.066 mV
      - 66.6 / 63.5 deg
 
-A smaller compensation capacitor alone (0.75 pF) gave 0.224 mV, and hold switches of twice the
-width gave 0.566 mV. A 5 pF capacitor from CMC to VSS made the figure worse (0.241 mV against
-0.155 mV), so the common-mode loop's own response helps the residue, and the CMFB capacitors
-cost more settling than their share of the load. A larger zero resistor rings the hold loop
-at ss_cold, which the ring-ratio row of the drawn channel judges.
+The last line was the first fix. On the merged extraction it settled to 0.18 mV at ss, 105 C,
+1.62 V and met every other row of signoff/gotsam.toml, but it broke the four-channel macro.
+When an OTA drops to hold bias its sinks need a lower gate voltage, and CMC, held only by the
+CMFB capacitors against the sink gates, can get there only by taking the output common mode
+down with it, by the ratio of the two. With 0.05 pF against 0.65 pF of sink gates the output
+common mode fell about twice as far as with 0.2 pF, the X nodes left VMID by as much, and the
+held value of a waiting channel at a quarter of full bias drooped 2.7 mV over 186 us at ff_hot
+(4.0 mV in the worst of 8 seeds), against 0.3 mV.
+
+The second attempt split each sink, with eleven of its 14 fingers on VBN and three on CMC. It
+settled as well and held the droop on the nominal devices, but over 8 seeds the droop reached
+4.18 mV, since the trim fingers alone must absorb the mismatch of the whole sink.
+
+The third attempt, the fix, shortens the tail, the sinks and the replica sink to L 0.5 um at
+the same units, which cuts the sink gate load on CMC by about four, and sets the CMFB
+capacitors to 0.1 pF. On the merged extraction, with the zero resistor still at 0.84 kOhm, the
+droop of the four-channel macro at ff_hot and 105 C over 8 seeds was then 0.223 mV, against
+0.247 mV for the design before these changes. On a variant with 0.05 pF CMFB capacitors the
+shorter sinks cost about 1.4 dB of model SNDR at ff_hot through their noise.
+
+Two findings shaped the last step:
+
+- The tail and sinks were written as ``nf=`` devices of the total width. The kit adjusts the
+  threshold by the instance width, so the schematic modelled them as wide devices and gave the
+  tail more current at ss than the narrow replica sets. Written as ``m=`` fingers, as they are
+  drawn and extracted, the schematic settled to 0.100 mV where the ``nf=`` form gave 0.065 mV,
+  and the merged extraction gave 0.22 mV.
+- Every change that bought settling cost phase margin at ss, -40 C, 1.62 V with the passives
+  low, where the MIM compensation capacitor is about 20 % smaller than at the slow corners with
+  passives high. Narrower PMOS cascodes (20 um fingers) with 1.1 pF kept 60.6 deg there but
+  settled to 0.22 mV extracted. The fix keeps the 30 um cascodes and 1.15 pF.
 
 Fix
 ---
 
-The tail is 20 fingers of 5.5 um (22 sink units, 132 uA at full bias) and each sink 14 fingers
-of 4.65 um (13 units), so the supply current is unchanged and the input pair takes more of it.
-The four CMFB capacitors are 0.05 pF each, and each output sees 1.2 pF of compensation through
-0.88 kOhm. All are drawn at the same places.
+- The tail is 20 fingers of 2.75 um and each sink 14 fingers of 2.33 um, all at L 0.5 um and
+  written as ``m=`` fingers, with the replica sink at 2.5 um by 0.5 um. The units are as before,
+  so the supply current is unchanged and the input pair takes 132 uA at full bias.
+- The four CMFB capacitors are 0.1 pF each.
+- Each output sees 1.15 pF of compensation through 0.74 kOhm. With 0.84 kOhm the drawn
+  channel's ring ratio at ss_cold and rate 1 was 14.0 %, against 8.7 %.
+
+All are drawn where the old devices were.
+
+The stability bench's common-mode servo now acts through 100 GOhm instead of 1 GOhm. With the
+small CMFB capacitors of the first fix the 1 GOhm path was smaller than their impedance at
+10 Hz, so the bench read the loop as open at the bottom of its sweep at ff_hot and gave no
+figure. On the design before these changes the two servos gave margins within 0.1 deg.
 
 Result
 ------
 
-``signoff sim`` on the merged extraction after the change:
+``signoff sim`` of the settling bench on the merged extraction, channels 0 to 2 at rate 1:
 
-- ss, 105 C, 1.62 V, passives high, rate 1: 0.180 to 0.183 mV
-- tt, 105 C, 1.62 V, rate 1: 0.055 to 0.056 mV
-- ring ratio of the drawn channel, every corner and both rates: 5.96 % at most (ss_cold, rate 1)
-- sampled value of the drawn channel alone: 0.251 mV at most (ff_hot, rate 1)
+.. list-table::
+   :header-rows: 1
 
-The stability bench on the schematic gives at least 63.5 deg at the locked corners, and 60.1 deg
-at ss, -40 C, 1.62 V with passives low, the crossing where the margin is smallest.
+   * - Process, temperature, supply, passives
+     - Before
+     - After
+   * - ss, 105 C, 1.62 V, high
+     - 0.787, 0.784, 0.799 mV
+     - 0.160 to 0.167 mV
+   * - tt, 105 C, 1.62 V, nominal
+     - 0.346, 0.343, 0.354 mV
+     - 0.045 to 0.048 mV
+
+In the same state the drawn channel's own rows passed (``signoff run signoff/channel.toml
+--only spec``, ring ratio 7.9 % at worst, at ss_cold and rate 1), and the stability bench on the
+schematic kept 61.8 deg at worst at the locked corners (ff_hot, rate 0). The phase margin at
+ss, -40 C, 1.62 V with the passives low fell to 58.9 deg at rate 0, which is listed in
+``signoff/pending``. The other rows were left to the CI run recorded in the note *Sign-off
+runs*.

@@ -92,9 +92,10 @@ PASS, except the model's stretch row of 80 dB, which gates nothing and is listed
 | Droop at 4096 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 0.3 mV | 0.074 mV | sample 4 | droop | extracted | met |
 | Droop at 1024 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 1.2 mV | 0.226 mV | sample 4 | droop | extracted | met |
 | Hold settling with the switched modulator load | 0.2 mV | 0.118 mV | ss_cold, rate 1 | settling | extracted | met |
+| Hold settling hot at 1.62 V, rate 1, ss with passives high and tt (own rows) | 0.2 mV | 0.167 mV | ss, 105 C, 1.62 V | settling | extracted | met |
 | PSRR at 2.048 kHz, 8 mismatch samples a corner | 60 dB min | 67.5 dB | ss_cold, rate 0, sample 5 | psrr | extracted | met |
 | Power, 4096 Hz frame | 1.5 mW | 1.252 mW | tt | power | extracted | met |
-| Differential phase margin, sample and hold, with and without load, and hold with the mux open at three levels | 60 deg min | 66.5 deg | ff_hot, rate 0 | stability | schematic | met |
+| Differential phase margin, sample and hold, with and without load, and hold with the mux open at three levels | 60 deg min | 61.8 deg | ff_hot, rate 0 | stability | schematic | met |
 | Common-mode phase margin | 45 deg min | 82.5 deg | ss_cold, rate 1 | stability | schematic | met |
 | Start-up after the supply ramp | 20 us | 2.76 us | ss_cold | startup | extracted | met |
 | Sampling skew between channels (stretch), no mismatch samples | 1 ns | 0.277 ns | ss_cold | skew | extracted | met |
