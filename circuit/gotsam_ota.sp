@@ -59,9 +59,11 @@ xg_sink bias_g bias_nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.1
 xg_diode bias_g bias_g VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS CASCODE BIAS
-* narrow long diode leaves about 0.2 V across the fold sources at ss_cold
+* The diode is high-Vt and runs near weak inversion as the cascodes do, so the fold sources keep
+* 0.17 to 0.26 V over temperature and supply. A standard-Vt diode in strong inversion left them
+* 0.33 to 0.36 V when hot, which put the cascodes in triode at the top of the swing on a 1.62 V supply.
 xpc_sink bias_pc bias_nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpc_diode bias_pc bias_pc VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xpc_diode bias_pc bias_pc VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * SINK REPLICA
 * One fold finger feeds one sink unit through matched cascodes. That unit stands for a sink plus half the tail,

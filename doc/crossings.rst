@@ -5,9 +5,11 @@ The locked corners take the process, supply and temperature extremes together. W
 block's shortest bench once more at the crossings that the specification's ranges allow, with
 ``make crossings`` on 2026-12-24. Every block was simulated from its schematic, because the
 channel was not drawn yet at that point. Mismatch samples were left out (``--samples 0``).
-The OTA's compensation capacitors were 1.5 pF then. After they became 1.0 pF (the note *Hold
-settling of the drawn channel at half bias*) the stability bench was run again at every
-crossing, and the phase margins below are from that run. The other columns were not run again.
+The OTA's compensation capacitors were 1.5 pF then. After the OTA changes of the notes *Hold
+settling at half bias when hot at the low supply* and *Supply rejection in hold when hot at the
+low supply* the stability bench was run again at every crossing on 2026-12-26, with the same
+``signoff sim`` commands, and the phase margins below are from that run. The other columns were
+not run again.
 
 The crossings that have no locked corner are defined in ``benches/crossings.toml``, which adds
 corners to the sign-off configuration for this run only. Fast and hot at low supply is the
@@ -51,47 +53,59 @@ Results
      - Worst switch against its budget
    * - ss_cold
      - 0.163 mV
-     - 68.4 / 82.5 deg
+     - 65.1 / 84.8 deg
      - 2.44 us
      - S3 2169 Ohm of 3 kOhm
    * - ff_hot at 1.62 V
      - 0.445 mV
-     - 67.9 / 85.5 deg
+     - 60.6 / 85.9 deg
      - 2.44 us
      - S3 2066 Ohm of 3 kOhm
    * - ss_cold, passives low
      - 0.178 mV
-     - 62.9 / 79.9 deg
+     - 58.4 / 81.2 deg, missed
      - 2.76 us
      - S3 2169 Ohm of 3 kOhm
    * - ff_hot, passives high
      - 0.239 mV
-     - 72.8 / 87.7 deg
+     - 67.4 / 89.1 deg
      - 2.44 us
      - S3 1702 Ohm of 3 kOhm
    * - sf, -40 C
      - 0.179 mV
-     - 69.6 / 86.5 deg
+     - 63.3 / 88.4 deg
      - 2.76 us
      - S3 1668 Ohm of 3 kOhm
    * - sf, 105 C
      - 0.409 mV
-     - 69.6 / 86.2 deg
+     - 62.5 / 87.4 deg
      - 2.44 us
      - S3 2305 Ohm of 3 kOhm
    * - fs, -40 C
      - 0.161 mV
-     - 66.4 / 79.5 deg
+     - 62.6 / 81.3 deg
      - missed
      - S3 1897 Ohm of 3 kOhm
    * - fs, 105 C
      - 0.381 mV
-     - 69.5 / 83.4 deg
+     - 63.2 / 85.0 deg
      - 2.36 us
      - S3 2508 Ohm of 3 kOhm
 
 The limits are 1.0 mV, 60 and 45 deg, 20 us, and the budgets of the note *Switch
 on-resistance*. Every figure is the worst over the channels and both rates.
+
+Phase margin at ss and -40 C with the passives low
+---------------------------------------------------
+
+With the passives low the MIM compensation capacitor is about 20 % below its value at the
+locked ss_cold corner, so the hold loop with the mux open crosses over higher and keeps
+58.4 deg at rate 0 and 59.6 deg at rate 1. Every change to the OTA that recovered the margin
+(a larger capacitor or narrower PMOS cascodes) also slowed half-bias settling at ss, 105 C and
+1.62 V past its row on the merged extraction (the note *Hold settling at half bias when hot at
+the low supply*). The crossing has no locked corner, so the miss is listed in
+``signoff/pending`` with this figure. The drawn channel's ring ratio, the closed-loop check of
+the same loop, was not run at this crossing.
 
 Start-up at fs and -40 C
 ------------------------

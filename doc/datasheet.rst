@@ -314,6 +314,12 @@ corner.
      - 67.5 dB
      - ss_cold, rate 0, sample 5
      - extracted, psrr
+   * - PSRR at 2.048 kHz at 1.62 V
+     - hold, ff_hot, 8 fixed seeds
+     - 60 dB min
+     - 64.0 dB
+     - rate 0, sample 2
+     - extracted, psrr
    * - Power
      - 4096 Hz frame
      - 1.5 mW
@@ -347,7 +353,7 @@ corner.
    * - Differential phase margin
      - sample and hold, with and without the load; hold with the mux open at three levels
      - 60 deg min
-     - 61.8 deg
+     - 61.3 deg
      - ff_hot, rate 0
      - schematic, stability
    * - Common-mode phase margin

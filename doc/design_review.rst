@@ -10,7 +10,7 @@ benches) added D17 to D21. The reset test of the logic added D22, and a fresh re
 model, the logic and the flow added D23 to D28. The findings on the landed design and on the
 plan's revision for the neutral channel and a lighter sign-off were added as D29 to D34, and a
 fresh review of the four-channel macro's sequencing and power added D35 to D39. Runs hot at
-1.62 V added D40. Each
+1.62 V added D40 and D41. Each
 case below failed on the plan as first written. The table gives the fix that the design carries and the bench or run that shows it closed. Where that run has not
 been made yet, the table says so and the item stands in ``signoff/pending``.
 
@@ -412,3 +412,9 @@ been made yet, the table says so and the item stands in ``signoff/pending``.
      - high
      - Tail and sinks at L 0.5 um, 22 and 13 units; CMFB capacitors of 0.1 pF.
      - Rows ``settling_slow_hot`` and ``settling_typical_hot_low_supply``.
+   * - D41
+     - At ff, 105 C, 1.62 V the PMOS cascodes of the side holding +0.6 V went into triode, and
+       PSRR fell to 44.4 dB against 60 dB.
+     - high
+     - High-Vt cascode bias diode, w 1.5 um, l 1 um.
+     - Row ``psrr_low_supply``.

@@ -352,7 +352,7 @@ proc gotsam_ota::draw {} {
     foreach {name type x w l source drain} {
         xrep_fold sky130_fd_pr__pfet_01v8     104.59 25   1   VDD      rep_fold
         xg_diode  sky130_fd_pr__pfet_01v8     106.97 10   1   VDD      bias_g
-        xpc_diode sky130_fd_pr__pfet_01v8     110.45 0.8  2   VDD      bias_pc
+        xpc_diode sky130_fd_pr__pfet_01v8_hvt 110.45 1.5  1   VDD      bias_pc
         xrep_casp sky130_fd_pr__pfet_01v8     113.08 12.5 0.5 rep_fold VBN
         xnc_src   sky130_fd_pr__pfet_01v8_lvt 116.31 5    2   VDD      bias_nc
         xib       sky130_fd_pr__pfet_01v8_lvt 119.69 20   2   VDD      IB

@@ -94,8 +94,9 @@ PASS, except the model's stretch row of 80 dB, which gates nothing and is listed
 | Hold settling with the switched modulator load | 0.2 mV | 0.118 mV | ss_cold, rate 1 | settling | extracted | met |
 | Hold settling hot at 1.62 V, rate 1, ss with passives high and tt (own rows) | 0.2 mV | 0.167 mV | ss, 105 C, 1.62 V | settling | extracted | met |
 | PSRR at 2.048 kHz, 8 mismatch samples a corner | 60 dB min | 67.5 dB | ss_cold, rate 0, sample 5 | psrr | extracted | met |
+| PSRR at 2.048 kHz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 60 dB min | 64.0 dB | rate 0, sample 2 | psrr | extracted | met |
 | Power, 4096 Hz frame | 1.5 mW | 1.252 mW | tt | power | extracted | met |
-| Differential phase margin, sample and hold, with and without load, and hold with the mux open at three levels | 60 deg min | 61.8 deg | ff_hot, rate 0 | stability | schematic | met |
+| Differential phase margin, sample and hold, with and without load, and hold with the mux open at three levels | 60 deg min | 61.3 deg | ff_hot, rate 0 | stability | schematic | met |
 | Common-mode phase margin | 45 deg min | 82.5 deg | ss_cold, rate 1 | stability | schematic | met |
 | Start-up after the supply ramp | 20 us | 2.76 us | ss_cold | startup | extracted | met |
 | Sampling skew between channels (stretch), no mismatch samples | 1 ns | 0.277 ns | ss_cold | skew | extracted | met |
@@ -146,7 +147,8 @@ ring extrema after a small step in hold, at most 8.7 %, the ring of a second-ord
 at minus full scale, zero and plus full scale, with the phase lines' estimated resistance; it is
 0.075 ns at tt and 0.147 ns at ff_hot. The crossings of the ranges outside the locked corners
 (`make crossings`) are in the note *Crossings of the ranges*, from schematic runs; start-up at
-fs, -40 C and 1.62 V misses there and is listed in `signoff/pending`. The four planted faults
+fs, -40 C and 1.62 V misses there, and so does the differential phase margin at ss, -40 C and
+1.62 V with the passives low (58.4 deg), and both are listed in `signoff/pending`. The four planted faults
 were caught: the VMID divider (row `droop_4096`), the bias block's reference multiplier (row
 `sndr`), feedback opening with sample (row `logic_bench`) and crossed X taps in the layout (LVS
 of signoff/channel.toml). The same CI run took 40.4 minutes of wall time and 273.9 CPU-minutes
