@@ -239,9 +239,11 @@ feedback edge.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``.ci/run`` in a fresh clone at commit 7dfa312, which runs
-``signoff run`` on signoff/gotsam.toml, signoff/gotsam_neutral.toml and signoff/channel.toml.
-The first table is gotsam, the second gotsam_neutral. Each is the worst over the
+Every figure below comes from one ``.ci/run`` in a fresh clone at commit 478c9a5, which runs
+``signoff run`` on signoff/gotsam.toml, signoff/gotsam_neutral.toml and signoff/channel.toml,
+except the whole frame of gotsam_neutral at rate 1. That run passed the 30 minutes then allowed,
+and its figure is from a ``signoff sim`` of the row on the same design with 60 minutes. The first
+table is gotsam, the second gotsam_neutral. Each is the worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
 105 C, passives low) and over both rates, unless the condition says otherwise. In the column
 "Netlist", *extracted* means the three channels simulated from Magic's extraction of the drawn
@@ -263,56 +265,56 @@ corner.
    * - Whole frame, VM against the input at the sample instant
      - tt only, 200/190/160 mVpp and full scale, rate 0
      - 1.0 mV
-     - 0.143 mV
+     - 0.164 mV
      - tt, full scale
      - extracted, frame
    * - Whole frame, VM against the input at the sample instant
      - both amplitudes, both rates
      - 1.0 mV
-     - 0.331 mV
+     - 0.270 mV
      - ff_hot, full scale, rate 1
      - extracted, frame
    * - Sampled-value error, each channel
      - both rates
      - 1.0 mV
-     - 0.249 mV
+     - 0.270 mV
      - ff_hot, rate 1
      - extracted, sample_error
    * - Sampled-value error over mismatch
      - 8 fixed seeds a corner, both rates
      - 1.0 mV
-     - 0.263 mV
-     - ff_hot, rate 1, sample 1
+     - 0.284 mV
+     - ff_hot, rate 1, sample 6
      - extracted, sample_error
    * - Droop over 185 us, 4096 Hz
      - 105 C, clock stopped
      - 0.3 mV
-     - 0.013 mV
-     - ss_cold at 105 C
+     - 0.005 mV
+     - ff_hot
      - extracted, droop
    * - Droop over 740 us, 1024 Hz
      - 105 C, clock stopped
      - 1.2 mV
-     - 0.014 mV
+     - 0.025 mV
      - ff_hot
      - extracted, droop
    * - Hold settling with the modulator load
      - every modulator phase from 1.0 us into the hold
      - 0.2 mV
-     - 0.118 mV
+     - 0.022 mV
      - ss_cold, rate 1
      - extracted, settling
    * - Hold settling hot at 1.62 V
      - rate 1, ss with passives high and tt
      - 0.2 mV
-     - 0.167 mV
+     - 0.161 mV
      - ss, 105 C, 1.62 V
      - extracted, settling
    * - PSRR at 2.048 kHz
      - hold, 8 fixed seeds a corner
      - 60 dB min
-     - 67.5 dB
-     - ss_cold, rate 0, sample 5
+     - 65.2 dB
+     - ss_cold, rate 0, sample 1
      - extracted, psrr
    * - PSRR at 2.048 kHz at 1.62 V
      - hold, ff_hot, 8 fixed seeds
@@ -323,31 +325,31 @@ corner.
    * - Power
      - 4096 Hz frame
      - 1.5 mW
-     - 1.252 mW
+     - 1.242 mW
      - tt
      - extracted, power
    * - Model SNDR, 50 Hz three-phase at -1 dBFS
      - 4096 frames at 4096 Hz, each channel
      - 74 dB min
-     - 77.0 dB
+     - 76.2 dB
      - ff_hot
      - model, model
    * - Model SNDR (stretch)
      - as above
      - 80 dB min
-     - 77.0 dB, missed
+     - 76.2 dB, missed
      - ff_hot
      - model, model
    * - Model against transistors, sampled-value error
      - levels not used by the characterisation
      - 0.2 mV
-     - 0.0057 mV
+     - 0.0053 mV
      - ff_hot
      - model and extracted, model
    * - Sampling skew between channels (stretch)
      - minus full scale, zero, plus full scale
      - 1 ns
-     - 0.277 ns
+     - 0.246 ns
      - ss_cold
      - extracted, skew
    * - Differential phase margin
@@ -359,7 +361,7 @@ corner.
    * - Common-mode phase margin
      - sample and hold
      - 45 deg min
-     - 82.5 deg
+     - 84.8 deg
      - ss_cold, rate 1
      - schematic, stability
    * - Start-up
@@ -401,22 +403,22 @@ corner.
 
 The stability bench breaks each loop inside the channel, so it runs on the schematic blocks.
 The droop rows of the table run at 105 C at each process corner. The project adds droop rows
-over mismatch and at ff_hot with a 1.62 V supply, whose worst figures are 0.018 mV (185 us)
-and 0.025 mV (740 us) over 8 seeds a corner, and 0.074 mV and 0.226 mV at 1.62 V. The sampled
+over mismatch and at ff_hot with a 1.62 V supply, whose worst figures are 0.008 mV (185 us)
+and 0.034 mV (740 us) over 8 seeds a corner, and 0.057 mV and 0.237 mV at 1.62 V. The sampled
 value of the drawn channel alone (signoff/channel.toml, bench ``channel_sample_error``) is
-0.269 mV at ff_hot and rate 1, and the ring ratio of a small step in hold on the drawn channel
-alone (bench ``channel_step``) is 7.77 % at ss_cold and rate 0, against the 8.7 % of a
+0.286 mV at ff_hot and rate 1, and the ring ratio of a small step in hold on the drawn channel
+alone (bench ``channel_step``) is 6.44 % at ss_cold and rate 1, against the 8.7 % of a
 second-order loop with 60 degrees of phase margin.
 
-The model's SNDR is 78.7 dB at tt, 80.2 dB at ss_cold and 77.0 dB at ff_hot, for the worst
-channel, so the stretch row is missed at tt and ff_hot. Noise sets it, since 80 dB needs less
+The model's SNDR is 77.6 dB at tt, 78.6 dB at ss_cold and 76.2 dB at ff_hot, for the worst
+channel, so the stretch row is missed at every corner. Noise sets it, since 80 dB needs less
 than 38 uV rms in all.
 
 The model's noise is an estimate and not a simulation, because ngspice's devices are silent in
 transient. The model bench integrates .noise of each channel in sample and in hold at the
 corner's temperature, adds it to the model as Gaussian draws from fixed seeds, and prints how it
 did so. kT/C of the 2 x 10 pF pair is about 29 uV rms at 27 C, and the OTA's noise sampled on the
-hold pair raises the sampled noise to about 42 uV rms.
+hold pair raises the sampled noise to about 48 uV rms at tt.
 
 gotsam_neutral
 ~~~~~~~~~~~~~~
@@ -437,55 +439,55 @@ The rows of gotsam_neutral run at the corner named beside each, the worst for th
    * - Whole frame, VM against the input at the sample instant
      - full scale, rate 0
      - 1.0 mV
-     - 0.146 mV
+     - 0.166 mV
      - tt
      - extracted, frame
    * - Whole frame, VM against the input at the sample instant
      - full scale, rate 1, every corner
      - 1.0 mV
-     - 0.379 mV
+     - 0.300 mV
      - ff_hot
      - extracted, frame
    * - Power, 4096 Hz frame
      - analog core, sequencer not included
      - 1.5 mW
-     - 1.437 mW
+     - 1.426 mW
      - tt
      - extracted, power
    * - Droop over 186 us, 4096 Hz
      - 105 C, channel 3's bias sequence, 8 fixed seeds
      - 0.3 mV
-     - 0.247 mV
-     - ff_hot, sample 6
+     - 0.150 mV
+     - ff_hot, sample 1
      - extracted, droop
    * - Droop over 740 us, 1024 Hz
      - 105 C, channel 3's bias sequence
      - 1.2 mV
-     - 0.064 mV
+     - 0.010 mV
      - ff_hot
      - extracted, droop
    * - Hold settling with four mux inputs
      - every modulator phase from 1.0 us into the hold, rate 1
      - 0.2 mV
-     - 0.124 mV
+     - 0.023 mV
      - ss_cold
      - extracted, settling
    * - Sampling skew across four channels (stretch)
      - no mismatch samples
      - 1 ns
-     - 0.252 ns
+     - 0.257 ns
      - ss_cold
      - extracted, skew
    * - Model SNDR, each channel
      - 50 Hz at -1 dBFS, 4096 four-channel frames
      - 74 dB min
-     - 76.9 dB
+     - 76.1 dB
      - ff_hot
      - model, model
    * - Model against transistors
      - sampled-value error at unused levels
      - 0.2 mV
-     - 0.0127 mV
+     - 0.0116 mV
      - ff_hot
      - model and extracted, model
    * - Routed four-channel sequencer, setup and hold slack
@@ -510,9 +512,9 @@ same edge as the phases so that the four values belong to one instant.
   At the same modulator and decimator, a conversion of 576 clocks instead of 768 gives the
   decimator fewer samples, which the resolution budget of the meter must allow.
 - gotsam_neutral holds a waiting channel at a quarter of full bias instead of a third, to stay
-  within 1.5 mW with four channels. Its held values droop more at 105 C as a result: 0.247 mV
+  within 1.5 mW with four channels. Its held values droop more at 105 C as a result: 0.150 mV
   over 186 us at ff_hot in the worst of 8 mismatch samples, against 0.3 mV, where gotsam loses
-  0.018 mV.
+  0.008 mV.
 - gotsam_neutral is one channel, one mux input and one bias output larger, about a third more
   area, and its CHANNEL output has three bits.
 - Both take the same supply, reference, clock, reset and mode pins, and both sequencers come

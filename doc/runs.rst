@@ -1722,3 +1722,54 @@ mismatch is the row closest to its limit: 0.247 mV against 0.3 mV over 186 us at
 where the three-channel macro loses 0.018 mV, because a waiting channel of this macro holds at a
 quarter of full bias (the note *Power of the four-channel macro*).
 
+
+Hot at the low supply
+---------------------
+
+After the OTA changes of the notes *Hold settling at half bias when hot at the low supply* and
+*Supply rejection in hold when hot at the low supply*, ``.ci/run`` was run at commit e47ccc4 in
+a fresh clone under ``env -i`` with an empty HOME, timed by ``/usr/bin/time -v``, with nothing
+else of ours running. The unit tests passed (313), signoff/gotsam.toml met its 26 rows and
+caught its three planted faults, and signoff/channel.toml passed. signoff/gotsam_neutral.toml
+ended SIGNOFF FAIL: its settling run at ss_cold and rate 1 had not finished after the default
+30 minutes, so the row gave no value. The run took 62.3 minutes of wall time and 409.2
+CPU-minutes of user time (266.8 for signoff/gotsam.toml, 137.7 for
+signoff/gotsam_neutral.toml and 4.1 for signoff/channel.toml).
+
+The four-channel settling bench then got 60 minutes a run, as its power bench has, and
+``.ci/run`` was run again in the same way at commit 478c9a5, with one ``signoff sim`` of that
+settling row beside it for about its first 15 minutes. The unit tests passed (313), and
+signoff/gotsam.toml and signoff/channel.toml ended SIGNOFF PASS with the same figures as the run
+before. signoff/gotsam_neutral.toml ended SIGNOFF FAIL again: its settling row was met
+(0.023 mV at ss_cold and rate 1), but its frame run at ff_hot, full scale and rate 1 had not
+finished after 30 minutes. It had taken 28.5 minutes in the run before. Its two planted faults
+were caught in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall time, min
+     - User time, CPU-min
+   * - signoff/gotsam.toml
+     - 62.2
+     - 256.7
+   * - signoff/gotsam_neutral.toml
+     - 57.1
+     - 136.9
+   * - signoff/channel.toml
+     - 2.1
+     - 4.0
+   * - whole ``.ci/run``
+     - 62.9
+     - 398.2
+
+The four-channel frame bench now has 60 minutes a run as well. ``signoff sim
+signoff/gotsam_neutral.toml frame --corner ff_hot --at fullscale=1 --at rate=1`` on the same
+design, with the end of the CI run beside it, took 12.2 minutes and gave 0.300 mV against
+1.0 mV, the figure of the run at e47ccc4. ``.ci/run`` has not been run on that change.
+
+The user time of signoff/gotsam.toml rose from 161.9 CPU-minutes at 7dfa312 to 256.7. The three
+new rows account for about 15 of them. The rest is slower transient runs of the changed OTA,
+whose cause was not isolated. ``make neutral`` was not run again after these changes, so its
+section above describes the design before them.

@@ -79,9 +79,9 @@ Two findings shaped the last step:
 
 - The tail and sinks were written as ``nf=`` devices of the total width. The kit adjusts the
   threshold by the instance width, so the schematic modelled them as wide devices and gave the
-  tail more current at ss than the narrow replica sets. Written as ``m=`` fingers, as they are
-  drawn and extracted, the schematic settled to 0.100 mV where the ``nf=`` form gave 0.065 mV,
-  and the merged extraction gave 0.22 mV.
+  tail more current at ss than the narrow replica sets. For the variant of the next item,
+  written as ``m=`` fingers as they are drawn and extracted, the schematic settled to 0.100 mV
+  where the ``nf=`` form gave 0.065 mV, and the merged extraction gave 0.22 mV.
 - Every change that bought settling cost phase margin at ss, -40 C, 1.62 V with the passives
   low, where the MIM compensation capacitor is about 20 % smaller than at the slow corners with
   passives high. Narrower PMOS cascodes (20 um fingers) with 1.1 pF kept 60.6 deg there but

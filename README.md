@@ -61,7 +61,7 @@ which is 7 while no channel is on VM. Its conversions are 576 clocks at 4096 Hz 
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-25, at commit 7dfa312,
+Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-26, at commit 478c9a5,
 which runs `signoff run` on signoff/gotsam.toml, signoff/gotsam_neutral.toml and
 signoff/channel.toml side by side (the note *Sign-off runs* in doc/, section *Four-channel
 macro*). Each is the worst over the corners tt, ss_cold and ff_hot and over both
@@ -73,36 +73,40 @@ with estimated wire loads. signoff prints these rows as "met on the schematic" (
 netlist is not drawn; its rule for the label was not looked into). *Schematic* means the SPICE
 netlists of every block, *model* the real-number model with parameters from runs of the
 extracted channels at the same corner, *RTL* the sequencer in Icarus and *routed* the sequencer
-after the stock flow. Every row of the three configurations is met, and all three end SIGNOFF
-PASS, except the model's stretch row of 80 dB, which gates nothing and is listed in
-`signoff/pending` (the note *Model SNDR against the stretch row*).
+after the stock flow. signoff/gotsam.toml and signoff/channel.toml end SIGNOFF PASS with every
+row met but the model's stretch row of 80 dB, which gates nothing and is listed in
+`signoff/pending` (the note *Model SNDR against the stretch row*). signoff/gotsam_neutral.toml
+ended SIGNOFF FAIL in that run: its frame run at ff_hot and rate 1 passed the 30 minutes a run
+then allowed, so its row gave no value. That bench now has 60 minutes, and the figure of that
+row below is from a `signoff sim` of it on the same design (the note *Sign-off runs*, section
+*Hot at the low supply*); CI has not been run again since.
 
 | Row | Limit | Worst | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Whole frame, VM against the sampled input (typical) | 1.0 mV | 0.143 mV | tt, full scale, rate 0 | frame | extracted | met |
-| Whole frame, VM against the sampled input | 1.0 mV | 0.331 mV | ff_hot, full scale, rate 1 | frame | extracted | met |
-| Sampled-value error, each channel | 1.0 mV | 0.249 mV | ff_hot, rate 1 | sample_error | extracted | met |
-| Sampled-value error, 8 mismatch samples a corner | 1.0 mV | 0.263 mV | ff_hot, rate 1, sample 1 | sample_error | extracted | met |
-| Sampled-value error of the drawn channel alone | 1.0 mV | 0.269 mV | ff_hot, rate 1 | channel_sample_error | extracted, channel alone | met |
-| Ring ratio of a small step in hold, drawn channel alone (own row) | 8.7 % | 7.77 % | ss_cold, rate 0 | channel_step | extracted, channel alone | met |
-| Droop over 185 us at 105 C, 4096 Hz | 0.3 mV | 0.013 mV | ss_cold process | droop | extracted | met |
-| Droop over 740 us at 105 C, 1024 Hz | 1.2 mV | 0.014 mV | ff_hot | droop | extracted | met |
-| Droop at 4096 Hz, 8 mismatch samples a corner (own row) | 0.3 mV | 0.018 mV | ss_cold process, sample 4 | droop | extracted | met |
-| Droop at 1024 Hz, 8 mismatch samples a corner (own row) | 1.2 mV | 0.025 mV | ss_cold process, sample 4 | droop | extracted | met |
-| Droop at 4096 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 0.3 mV | 0.074 mV | sample 4 | droop | extracted | met |
-| Droop at 1024 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 1.2 mV | 0.226 mV | sample 4 | droop | extracted | met |
-| Hold settling with the switched modulator load | 0.2 mV | 0.118 mV | ss_cold, rate 1 | settling | extracted | met |
-| Hold settling hot at 1.62 V, rate 1, ss with passives high and tt (own rows) | 0.2 mV | 0.167 mV | ss, 105 C, 1.62 V | settling | extracted | met |
-| PSRR at 2.048 kHz, 8 mismatch samples a corner | 60 dB min | 67.5 dB | ss_cold, rate 0, sample 5 | psrr | extracted | met |
+| Whole frame, VM against the sampled input (typical) | 1.0 mV | 0.164 mV | tt, full scale, rate 0 | frame | extracted | met |
+| Whole frame, VM against the sampled input | 1.0 mV | 0.270 mV | ff_hot, full scale, rate 1 | frame | extracted | met |
+| Sampled-value error, each channel | 1.0 mV | 0.270 mV | ff_hot, rate 1 | sample_error | extracted | met |
+| Sampled-value error, 8 mismatch samples a corner | 1.0 mV | 0.284 mV | ff_hot, rate 1, sample 6 | sample_error | extracted | met |
+| Sampled-value error of the drawn channel alone | 1.0 mV | 0.286 mV | ff_hot, rate 1 | channel_sample_error | extracted, channel alone | met |
+| Ring ratio of a small step in hold, drawn channel alone (own row) | 8.7 % | 6.44 % | ss_cold, rate 1 | channel_step | extracted, channel alone | met |
+| Droop over 185 us at 105 C, 4096 Hz | 0.3 mV | 0.005 mV | ff_hot | droop | extracted | met |
+| Droop over 740 us at 105 C, 1024 Hz | 1.2 mV | 0.025 mV | ff_hot | droop | extracted | met |
+| Droop at 4096 Hz, 8 mismatch samples a corner (own row) | 0.3 mV | 0.008 mV | ss_cold process, sample 7 | droop | extracted | met |
+| Droop at 1024 Hz, 8 mismatch samples a corner (own row) | 1.2 mV | 0.034 mV | ff_hot, sample 1 | droop | extracted | met |
+| Droop at 4096 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 0.3 mV | 0.057 mV | sample 6 | droop | extracted | met |
+| Droop at 1024 Hz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 1.2 mV | 0.237 mV | sample 6 | droop | extracted | met |
+| Hold settling with the switched modulator load | 0.2 mV | 0.022 mV | ss_cold, rate 1 | settling | extracted | met |
+| Hold settling hot at 1.62 V, rate 1, ss with passives high and tt (own rows) | 0.2 mV | 0.161 mV | ss, 105 C, 1.62 V | settling | extracted | met |
+| PSRR at 2.048 kHz, 8 mismatch samples a corner | 60 dB min | 65.2 dB | ss_cold, rate 0, sample 1 | psrr | extracted | met |
 | PSRR at 2.048 kHz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 60 dB min | 64.0 dB | rate 0, sample 2 | psrr | extracted | met |
-| Power, 4096 Hz frame | 1.5 mW | 1.252 mW | tt | power | extracted | met |
+| Power, 4096 Hz frame | 1.5 mW | 1.242 mW | tt | power | extracted | met |
 | Differential phase margin, sample and hold, with and without load, and hold with the mux open at three levels | 60 deg min | 61.3 deg | ff_hot, rate 0 | stability | schematic | met |
-| Common-mode phase margin | 45 deg min | 82.5 deg | ss_cold, rate 1 | stability | schematic | met |
+| Common-mode phase margin | 45 deg min | 84.8 deg | ss_cold, rate 1 | stability | schematic | met |
 | Start-up after the supply ramp | 20 us | 2.76 us | ss_cold | startup | extracted | met |
-| Sampling skew between channels (stretch), no mismatch samples | 1 ns | 0.277 ns | ss_cold | skew | extracted | met |
-| Model SNDR, 50 Hz at -1 dBFS, each channel | 74 dB min | 77.0 dB | ff_hot | model | model | met |
-| Model SNDR (stretch) | 80 dB min | 77.0 dB | ff_hot (78.7 dB at tt, 80.2 dB at ss_cold) | model | model | missed, gates nothing |
-| Model against transistors, sampled-value error at unused levels | 0.2 mV | 0.0057 mV | ff_hot | model | model and extracted | met |
+| Sampling skew between channels (stretch), no mismatch samples | 1 ns | 0.246 ns | ss_cold | skew | extracted | met |
+| Model SNDR, 50 Hz at -1 dBFS, each channel | 74 dB min | 76.2 dB | ff_hot | model | model | met |
+| Model SNDR (stretch) | 80 dB min | 76.2 dB | ff_hot (77.6 dB at tt, 78.6 dB at ss_cold) | model | model | missed, gates nothing |
+| Model against transistors, sampled-value error at unused levels | 0.2 mV | 0.0053 mV | ff_hot | model | model and extracted | met |
 | Logic bench, failed checks | 0 | 0 | both rates and the test length | logic | RTL | met |
 | Reset test, unknown outputs | 0 | 0 | every clock after reset | logic | RTL | met |
 | Routed sequencer, setup slack with a 5 % derate | 0 ns min | 7.621 ns | slow Liberty (9.250 ns fast) | flow | routed | met |
@@ -114,15 +118,15 @@ extraction and its own bias slice at a quarter of full bias in hold:
 
 | Row of gotsam_neutral | Limit | Worst | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Whole frame, full scale, 4096 Hz (typical) | 1.0 mV | 0.146 mV | tt | frame | extracted | met |
-| Whole frame, full scale, 1024 Hz | 1.0 mV | 0.379 mV | ff_hot | frame | extracted | met |
-| Power, 4096 Hz frame | 1.5 mW | 1.437 mW | tt | power | extracted | met |
-| Droop over 186 us with channel 3's bias sequence, 8 mismatch samples | 0.3 mV | 0.247 mV | ff_hot at 105 C, sample 6 | droop | extracted | met |
-| Droop over 740 us with channel 3's bias sequence | 1.2 mV | 0.064 mV | ff_hot at 105 C | droop | extracted | met |
-| Hold settling with four mux inputs | 0.2 mV | 0.124 mV | ss_cold, rate 1 | settling | extracted | met |
-| Sampling skew across four channels (stretch) | 1 ns | 0.252 ns | ss_cold | skew | extracted | met |
-| Model SNDR, each of four channels | 74 dB min | 76.9 dB | ff_hot | model | model | met |
-| Model against transistors | 0.2 mV | 0.0127 mV | ff_hot | model | model and extracted | met |
+| Whole frame, full scale, 4096 Hz (typical) | 1.0 mV | 0.166 mV | tt | frame | extracted | met |
+| Whole frame, full scale, 1024 Hz (`signoff sim`, see above) | 1.0 mV | 0.300 mV | ff_hot | frame | extracted | met |
+| Power, 4096 Hz frame | 1.5 mW | 1.426 mW | tt | power | extracted | met |
+| Droop over 186 us with channel 3's bias sequence, 8 mismatch samples | 0.3 mV | 0.150 mV | ff_hot at 105 C, sample 1 | droop | extracted | met |
+| Droop over 740 us with channel 3's bias sequence | 1.2 mV | 0.010 mV | ff_hot at 105 C | droop | extracted | met |
+| Hold settling with four mux inputs | 0.2 mV | 0.023 mV | ss_cold, rate 1 | settling | extracted | met |
+| Sampling skew across four channels (stretch) | 1 ns | 0.257 ns | ss_cold | skew | extracted | met |
+| Model SNDR, each of four channels | 74 dB min | 76.1 dB | ff_hot | model | model | met |
+| Model against transistors | 0.2 mV | 0.0116 mV | ff_hot | model | model and extracted | met |
 | Logic bench and reset test, four channels | 0 | 0 | both rates and the test length | logic | RTL | met |
 | Routed four-channel sequencer, setup and hold slack | 0 ns min | 7.586 and 0.106 ns | slow and fast Liberty | flow | routed | met |
 | Routed four-channel sequencer, violations | 0 | 0 | sky130hd | flow | routed | met |
@@ -130,30 +134,28 @@ extraction and its own bias slice at a quarter of full bias in hold:
 CI runs these rows at the corners named in signoff/gotsam_neutral.toml, the worst for three
 channels, and `make neutral` runs every row of signoff/gotsam.toml on gotsam_neutral (the note
 *Sign-off runs*). The power row leaves out the sequencer, which the stock flow puts at 33 to
-50 uW. Its two planted faults were caught: active[3] held high (row `power`, 1.657 mW) and a
+50 uW. Its two planted faults were caught: active[3] held high (row `power`, 1.643 mW) and a
 slip in the four-slot frame table (row `logic_bench`, 27 failed checks).
 
-Against the CI run at commit 1ceae33, on Magic's own extraction and the longer benches, the
-sampled-value error fell from 0.268 to 0.249 mV because its bench now judges the first frame
-after the operating point, which at ff_hot samples up to about 20 uV differently, within the
-tolerance of that cut (the note *Sign-off runs*, section *Shorter benches*). The figures over
-mismatch moved as well (PSRR from 68.9 to 67.5 dB), since the merged netlist has other devices in
-another order and so draws other samples from the same seeds.
+The OTA's tail and sinks were shortened and its cascode bias made high-Vt after the run at
+7dfa312 (the notes *Hold settling at half bias when hot at the low supply* and *Supply rejection
+in hold when hot at the low supply*), which moved most figures, and the model SNDR fell by
+0.8 dB at ff_hot with the noise sampled on the hold pair.
 
 The stability bench breaks each loop inside the channel, so it runs on the schematic blocks;
 the drawn channel's hold loop is judged closed by its ring ratio, the ratio of two successive
 ring extrema after a small step in hold, at most 8.7 %, the ring of a second-order loop with
 60 degrees. The skew row runs without mismatch, so its figure is the skew of the three channels
 at minus full scale, zero and plus full scale, with the phase lines' estimated resistance; it is
-0.075 ns at tt and 0.147 ns at ff_hot. The crossings of the ranges outside the locked corners
+0.069 ns at tt and 0.119 ns at ff_hot. The crossings of the ranges outside the locked corners
 (`make crossings`) are in the note *Crossings of the ranges*, from schematic runs; start-up at
 fs, -40 C and 1.62 V misses there, and so does the differential phase margin at ss, -40 C and
 1.62 V with the passives low (58.4 deg), and both are listed in `signoff/pending`. The four planted faults
 were caught: the VMID divider (row `droop_4096`), the bias block's reference multiplier (row
 `sndr`), feedback opening with sample (row `logic_bench`) and crossed X taps in the layout (LVS
-of signoff/channel.toml). The same CI run took 40.4 minutes of wall time and 273.9 CPU-minutes
-of user time on 8 cores (161.9 for signoff/gotsam.toml, 108.5 for signoff/gotsam_neutral.toml
-and 3.1 for signoff/channel.toml), over the 30 minutes and 200 CPU-minutes that CI must keep,
+of signoff/channel.toml). The same CI run took 62.9 minutes of wall time and 398.2 CPU-minutes
+of user time on 8 cores (256.7 for signoff/gotsam.toml, 136.9 for signoff/gotsam_neutral.toml
+and 4.0 for signoff/channel.toml), over the 30 minutes and 200 CPU-minutes that CI must keep,
 so `ci_time` stands in `signoff/pending`. The OTA offset over mismatch on the merged extraction against Magic's
 own is compared in the note *Sign-off runs*; over 30 seeds its sigma was 27 % above, against
 the 25 % allowed, and that miss is listed in `signoff/pending`.
