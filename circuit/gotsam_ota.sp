@@ -1,29 +1,29 @@
 .subckt gotsam_ota VDD VSS XP XN OUTP OUTN CMC VBN IB
 
 * INPUT PAIR
+* Every multi-finger device is written as m= fingers, as drawn. The kit adjusts the threshold by the instance
+* width, so nf= would model one wide device, which overstated the narrow tail against its replica at ss.
 * lvt for tail headroom at ss_cold, 16 fingers of 15 um in weak inversion for gm, L 0.75 um for fold-node resistance
-xin_p fold_p XP tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.75 nf=16 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xin_n fold_n XN tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.75 nf=16 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xin_p fold_p XP tail VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=16 mult=16
+xin_n fold_n XN tail VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=16 mult=16
 * 20 fingers of 2.75 um, 22 sink units or 132 uA. The pair takes this much of the fold current
 * because its gm and slew set half-bias settling when hot; the cascodes keep 12 uA when it is fully steered.
-* The tail and the sinks are written as m= fingers, as drawn. The kit adjusts the threshold by the instance
-* width, so nf= would model a wide device and overstate the tail against the narrow replica at ss.
 xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 m=20 mult=20
 
 * FOLD SOURCES
 * 24 fingers of 25 um, 144 uA each, saturated at 0.2 V
-xfold_p fold_p bias_g VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=1 nf=24 ad=174 as=174 pd=1200.58 ps=1200.58
-xfold_n fold_n bias_g VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=1 nf=24 ad=174 as=174 pd=1200.58 ps=1200.58
+xfold_p fold_p bias_g VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 m=24 mult=24
+xfold_n fold_n bias_g VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 m=24 mult=24
 
 * PMOS CASCODES
 * L 0.5 um keeps the fold-node pole near 250 MHz
-xcasp_p OUTP bias_pc fold_p VDD sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=10 ad=87 as=87 pd=600.58 ps=600.58
-xcasp_n OUTN bias_pc fold_n VDD sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=10 ad=87 as=87 pd=600.58 ps=600.58
+xcasp_p OUTP bias_pc fold_p VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=10 mult=10
+xcasp_n OUTN bias_pc fold_n VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=10 mult=10
 
 * NMOS CASCODES
 * L 1 um for output resistance
-xcasn_p OUTP bias_nc sink_p VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xcasn_n OUTN bias_nc sink_n VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xcasn_p OUTP bias_nc sink_p VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6 mult=6
+xcasn_n OUTN bias_nc sink_n VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6 mult=6
 
 * SINKS
 * 14 fingers of 2.33 um, 13 sink units or 78 uA each at CMC equal to VBN, so that a sink and half the tail

@@ -7,8 +7,9 @@ block's shortest bench once more at the crossings that the specification's range
 channel was not drawn yet at that point. Mismatch samples were left out (``--samples 0``).
 The OTA's compensation capacitors were 1.5 pF then. After the OTA changes of the notes *Hold
 settling at half bias when hot at the low supply* and *Supply rejection in hold when hot at the
-low supply* the stability bench was run again at every crossing on 2026-12-26, with the same
-``signoff sim`` commands, and the phase margins below are from that run. The other columns were
+low supply*, and with every multi-finger OTA device written as m= fingers, the stability bench
+was run again at every crossing on 2026-12-26, with the same ``signoff sim`` commands, and the
+phase margins below are from that run. The other columns were
 not run again.
 
 The crossings that have no locked corner are defined in ``benches/crossings.toml``, which adds
@@ -53,7 +54,7 @@ Results
      - Worst switch against its budget
    * - ss_cold
      - 0.163 mV
-     - 65.1 / 84.8 deg
+     - 65.0 / 84.7 deg
      - 2.44 us
      - S3 2169 Ohm of 3 kOhm
    * - ff_hot at 1.62 V
@@ -63,7 +64,7 @@ Results
      - S3 2066 Ohm of 3 kOhm
    * - ss_cold, passives low
      - 0.178 mV
-     - 58.4 / 81.2 deg, missed
+     - 58.2 / 81.2 deg, missed
      - 2.76 us
      - S3 2169 Ohm of 3 kOhm
    * - ff_hot, passives high
@@ -73,22 +74,22 @@ Results
      - S3 1702 Ohm of 3 kOhm
    * - sf, -40 C
      - 0.179 mV
-     - 63.3 / 88.4 deg
+     - 63.0 / 88.3 deg
      - 2.76 us
      - S3 1668 Ohm of 3 kOhm
    * - sf, 105 C
      - 0.409 mV
-     - 62.5 / 87.4 deg
+     - 62.4 / 87.3 deg
      - 2.44 us
      - S3 2305 Ohm of 3 kOhm
    * - fs, -40 C
      - 0.161 mV
-     - 62.6 / 81.3 deg
+     - 62.8 / 81.4 deg
      - missed
      - S3 1897 Ohm of 3 kOhm
    * - fs, 105 C
      - 0.381 mV
-     - 63.2 / 85.0 deg
+     - 63.3 / 85.0 deg
      - 2.36 us
      - S3 2508 Ohm of 3 kOhm
 
@@ -100,7 +101,7 @@ Phase margin at ss and -40 C with the passives low
 
 With the passives low the MIM compensation capacitor is about 20 % below its value at the
 locked ss_cold corner, so the hold loop with the mux open crosses over higher and keeps
-58.4 deg at rate 0 and 59.6 deg at rate 1. Every change to the OTA that recovered the margin
+58.2 deg at rate 0 and 59.5 deg at rate 1. Every change to the OTA that recovered the margin
 (a larger capacitor or narrower PMOS cascodes) also slowed half-bias settling at ss, 105 C and
 1.62 V past its row on the merged extraction (the note *Hold settling at half bias when hot at
 the low supply*). The crossing has no locked corner, so the miss is listed in

@@ -241,7 +241,9 @@ Electrical characteristics
 
 Every figure below comes from one ``.ci/run`` in a fresh clone at commit 478c9a5, which runs
 ``signoff run`` on signoff/gotsam.toml, signoff/gotsam_neutral.toml and signoff/channel.toml,
-except the whole frame of gotsam_neutral at rate 1. That run passed the 30 minutes then allowed,
+except the whole frame of gotsam_neutral at rate 1 and the two phase margins, which are from
+``signoff sim`` of the stability bench on the schematic after the OTA's remaining multi-finger
+devices were written as m= fingers. That run passed the 30 minutes then allowed,
 and its figure is from a ``signoff sim`` of the row on the same design with 60 minutes. The first
 table is gotsam, the second gotsam_neutral. Each is the worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
@@ -361,7 +363,7 @@ corner.
    * - Common-mode phase margin
      - sample and hold
      - 45 deg min
-     - 84.8 deg
+     - 84.7 deg
      - ss_cold, rate 1
      - schematic, stability
    * - Start-up

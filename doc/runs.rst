@@ -1773,3 +1773,10 @@ The user time of signoff/gotsam.toml rose from 161.9 CPU-minutes at 7dfa312 to 2
 new rows account for about 15 of them. The rest is slower transient runs of the changed OTA,
 whose cause was not isolated. ``make neutral`` was not run again after these changes, so its
 section above describes the design before them.
+
+After that run, the input pair, fold sources and cascodes of the OTA netlist were written as
+``m=`` fingers too, as the tail and sinks already were. The extracted channel does not use that
+netlist, so only the stability bench moved. ``signoff sim`` of it gave 61.3 deg differential
+and 84.7 deg common-mode at worst at the locked corners, and 58.2 deg at ss, -40 C, 1.62 V with
+the passives low. DRC, LVS and extraction of the channel passed. ``.ci/run`` has not been run
+on that change.

@@ -61,7 +61,7 @@ Result
 ``signoff sim`` of the psrr bench on the merged extraction over the row's 8 seeds: 64.0 dB at
 worst at ff, 105 C, 1.62 V and rate 0 (sample 2), and 67.5 dB at rate 1. The locked psrr row
 gave 65.2 dB at worst (ss_cold, rate 0, sample 1). The diode cost 0.5 deg of differential phase
-margin at ff_hot (61.3 deg at worst at the locked corners) and left 58.4 deg at ss, -40 C,
+margin at ff_hot (61.3 deg at worst at the locked corners) and left 58.2 deg at ss, -40 C,
 1.62 V with the passives low, which stays listed in ``signoff/pending``. Settling at ss, 105 C,
 1.62 V on the merged extraction was 0.161 mV, and the drawn channel's rows passed with a ring
 ratio of 6.4 % at worst.

@@ -61,7 +61,9 @@ which is 7 while no channel is on VM. Its conversions are 576 clocks at 4096 Hz 
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-26, at commit 478c9a5,
+Every figure below was made by one `.ci/run` in a fresh clone on 2026-12-26, at commit 478c9a5
+(the two phase-margin rows by `signoff sim` of the stability bench after the OTA's remaining
+multi-finger devices were written as m= fingers, since that bench runs the schematic),
 which runs `signoff run` on signoff/gotsam.toml, signoff/gotsam_neutral.toml and
 signoff/channel.toml side by side (the note *Sign-off runs* in doc/, section *Four-channel
 macro*). Each is the worst over the corners tt, ss_cold and ff_hot and over both
@@ -101,7 +103,7 @@ row below is from a `signoff sim` of it on the same design (the note *Sign-off r
 | PSRR at 2.048 kHz, ff_hot at 1.62 V, 8 mismatch samples (own row) | 60 dB min | 64.0 dB | rate 0, sample 2 | psrr | extracted | met |
 | Power, 4096 Hz frame | 1.5 mW | 1.242 mW | tt | power | extracted | met |
 | Differential phase margin, sample and hold, with and without load, and hold with the mux open at three levels | 60 deg min | 61.3 deg | ff_hot, rate 0 | stability | schematic | met |
-| Common-mode phase margin | 45 deg min | 84.8 deg | ss_cold, rate 1 | stability | schematic | met |
+| Common-mode phase margin | 45 deg min | 84.7 deg | ss_cold, rate 1 | stability | schematic | met |
 | Start-up after the supply ramp | 20 us | 2.76 us | ss_cold | startup | extracted | met |
 | Sampling skew between channels (stretch), no mismatch samples | 1 ns | 0.246 ns | ss_cold | skew | extracted | met |
 | Model SNDR, 50 Hz at -1 dBFS, each channel | 74 dB min | 76.2 dB | ff_hot | model | model | met |
@@ -150,7 +152,7 @@ at minus full scale, zero and plus full scale, with the phase lines' estimated r
 0.069 ns at tt and 0.119 ns at ff_hot. The crossings of the ranges outside the locked corners
 (`make crossings`) are in the note *Crossings of the ranges*, from schematic runs; start-up at
 fs, -40 C and 1.62 V misses there, and so does the differential phase margin at ss, -40 C and
-1.62 V with the passives low (58.4 deg), and both are listed in `signoff/pending`. The four planted faults
+1.62 V with the passives low (58.2 deg), and both are listed in `signoff/pending`. The four planted faults
 were caught: the VMID divider (row `droop_4096`), the bias block's reference multiplier (row
 `sndr`), feedback opening with sample (row `logic_bench`) and crossed X taps in the layout (LVS
 of signoff/channel.toml). The same CI run took 62.9 minutes of wall time and 398.2 CPU-minutes
